@@ -1,4 +1,77 @@
-.PHONY: check
-check:
-	cat signoff/pending
-	signoff run signoff/xo32k.toml
+# gomquartzpierce build, benches and sign-off
+
+CORNER ?= tt
+CONFIG := signoff/xo32k.toml
+CELLS := xo_core xo_load xo_bias xo_reg xo_squarer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: check test netlist venv negres stability steady duty powerup startup-model squarer-tb clean
+
+check: netlist $(VENV)/done
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	@cat signoff/pending
+	signoff run $(CONFIG)
+	@sh scripts/bench_times.sh build/signoff/xo32k/spec
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+netlist: $(NETLISTS)
+
+# xschem needs its folder under HOME, and the undo setting to run several at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath build/xschem) -N $*.spice $<
+	@test -s $@
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# one bench at one corner, for example make steady CORNER=ff_70C
+negres stability steady duty powerup: netlist $(VENV)/done
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the squarer alone at tt, ss (1.62 V, 0 C) or ff (1.98 V, 70 C), outside sign-off
+BLOCK_CORNER ?= tt
+BLOCK_tt := 27 1.8 1.1
+BLOCK_ss := 0 1.62 0.85
+BLOCK_ff := 70 1.98 1.35
+squarer-tb: build/xschem/xo_squarer.spice
+	@mkdir -p build/blocks
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set ngbehavior=hsa' > build/blocks/.spiceinit
+	set -- $(BLOCK_$(BLOCK_CORNER)); printf '%s\n' \
+		'.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(BLOCK_CORNER)' \
+		'.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' \
+		'.include $(abspath build/xschem/xo_squarer.spice)' \
+		".temp $$1" ".param supply=$$2" ".param common=$$3" > build/blocks/corner.spice
+	cd build/blocks && ngspice -b $(abspath benches/blocks/xo_squarer_tb.sp) | tee xo_squarer_tb.log | grep RESULT
+
+startup-model:
+	@echo "# the squarer alone at tt, ss (1.62 V, 0 C) or ff (1.98 V, 70 C), outside sign-off
+BLOCK_CORNER ?= tt
+BLOCK_tt := 27 1.8 1.1
+BLOCK_ss := 0 1.62 0.85
+BLOCK_ff := 70 1.98 1.35
+squarer-tb: build/xschem/xo_squarer.spice
+	@mkdir -p build/blocks
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set ngbehavior=hsa' > build/blocks/.spiceinit
+	set -- $(BLOCK_$(BLOCK_CORNER)); printf '%s\n' \
+		'.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(BLOCK_CORNER)' \
+		'.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' \
+		'.include $(abspath build/xschem/xo_squarer.spice)' \
+		".temp $$1" ".param supply=$$2" ".param common=$$3" > build/blocks/corner.spice
+	cd build/blocks && ngspice -b $(abspath benches/blocks/xo_squarer_tb.sp) | tee xo_squarer_tb.log | grep RESULT
+
+startup-model: the Verilog-A core does not exist yet, so there is nothing to run" >&2
+	@exit 1
+
+clean:
+	rm -rf build

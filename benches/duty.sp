@@ -1,0 +1,37 @@
+* duty: duty cycle of CLK at 0.3 V peak differential, one mismatch sample a run
+.include fixture.sp
+
+* The start presets the motional current and the tail filter, found here from
+* the operating point and a short run.
+.param ipre=0 tail_preset=0
+xq XIN XOUT crystal ipre={ipre}
+.ic v(xdut.xcore.tail_gate)={tail_preset}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let value = v(xdut.xcore.tail_gate)
+alterparam tail_preset = $&value
+let value = 0.3*1.544e-6
+alterparam ipre = $&value
+
+* 20 cycles to learn the preset and the settled tail filter
+reset
+tran 305.2n 610.4u 0 305.2n
+let vd = v(XIN) - v(XOUT)
+meas tran cal_max max vd from=305.2u to=457.8u
+meas tran cal_min min vd from=305.2u to=457.8u
+meas tran cal_tail avg v(xdut.xcore.tail_gate) from=579.8u to=610.4u
+let value = 0.3*0.3*1.544e-6*2/(cal_max - cal_min)
+alterparam ipre = $&value
+let value = cal_tail
+alterparam tail_preset = $&value
+
+* 10 cycles at T/200, of which the last 4 count
+reset
+tran 152.6n 305.2u 0 152.6n
+wrdata duty.txt v(XIN) v(XOUT) v(CLK)
+.endc
+.end

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A waveform or figure that cannot be measured."""

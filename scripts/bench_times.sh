@@ -1,0 +1,12 @@
+#!/bin/sh
+# Wall time of every bench run under a signoff spec folder, from its command file to its log.
+set -eu
+folder=$1
+test -d "$folder" || { echo "bench_times: no run folder $folder" >&2; exit 1; }
+echo "bench run times (s):"
+find "$folder" -name run.log.cmd | sort | while read -r command; do
+    log=${command%.cmd}
+    start=$(stat -c %Y "$command")
+    end=$(stat -c %Y "$log")
+    echo "  ${command#$folder/}: $((end - start))" | sed 's|/run.log.cmd||'
+done

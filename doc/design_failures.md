@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a failure met while building the macro, with its cause and the fix that went in.
+
+## Load and source capacitors a tenth of their size
+
+The first prototype of the core gave 3.8 Mohm of core impedance with a reactance of +7.3 Mohm, which no 12 pF load can give. The cap_mim_m3_1 instances carried MF=10 but no m. The kit's subcircuit multiplies by m only, so every array was a single unit. The schematics now use the kit's xschem symbol, which writes both MF and m, and the netlists were checked for m on every array.
+
+## Tail reference boosted instead of reduced at ff_70C
+
+The regulator's comparator first stole current directly from the tail mirror input. At ff_70C its common source sat at 0.58 V while the mirror input was at 0.44 V, so the stealing transistor ran in reverse, fed the mirror from VDD and took the core to 390 nA a side. The comparator now steers its tail into a PMOS mirror that adds up to 10 nA to a 10 nA base, so the branch that carries the boost always has 0.2 V or more across it (see doc/design_review.rst, F2).
+
+## Regulator out of headroom at ss_0C
+
+With standard-Vt followers and comparator, the comparator's common source reached about 0 V at ss_0C, where the pins sit at 0.95 V. The detector followers, the reference followers and the comparator pair are nfet_01v8_lvt, which leaves 0.25 V across the comparator tail at ss_0C.
+
+## Steady bench started far from the state it claimed
+
+The first steady bench preset the charge on Cm at a voltage peak while the pins stayed at their operating point. The pins then jumped by the full amplitude, which kicked the core's slow differential mode and left a differential offset of up to 60 mV that decayed over about ten cycles, and the first calibration read 0.33 V where the oscillation settled at 0.27 V. The crystal now starts at a zero crossing: a current source across Lm steps from the preset motional current to zero, so the pins and Cm start at rest, as they are at that point of a steady oscillation. The calibration reads the amplitude over cycles 10 to 15.
+
+## Clock frequency lost in edge jitter and slow settling
+
+The steady bench first took the frequency from a separate run of 10 to 30 cycles at T/2000, started at an estimated balance point. At ss_0C it read -80 to -90 ppm where the pins at the ends of the two 100-cycle runs said -17 to -38 ppm. Two things were wrong. Each clock edge carried up to 10 ns of numerical jitter, because a regenerative edge in the squarer falls somewhere inside a time step. And the fresh start left the tail filter and the common mode drifting for more than 30 cycles, which moved the period by 100 ppm on its own. The separate run is gone. The frequency is now fitted through the pin crossings of the last 50 cycles of each 100-cycle run, after a check that the clock has an edge for every cycle. A passive reference crystal with ideal 12 pF loads runs in the same deck on the same time steps, and the ratio of its exact frequency to its simulated one removes the trapezoidal error of T/200 (60 to 80 ppm). The figure is the end of the two runs farther from zero, because the regulated amplitude lies between them.
