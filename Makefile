@@ -55,22 +55,7 @@ squarer-tb: build/xschem/xo_squarer.spice
 	cd build/blocks && ngspice -b $(abspath benches/blocks/xo_squarer_tb.sp) | tee xo_squarer_tb.log | grep RESULT
 
 startup-model:
-	@echo "# the squarer alone at tt, ss (1.62 V, 0 C) or ff (1.98 V, 70 C), outside sign-off
-BLOCK_CORNER ?= tt
-BLOCK_tt := 27 1.8 1.1
-BLOCK_ss := 0 1.62 0.85
-BLOCK_ff := 70 1.98 1.35
-squarer-tb: build/xschem/xo_squarer.spice
-	@mkdir -p build/blocks
-	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set ngbehavior=hsa' > build/blocks/.spiceinit
-	set -- $(BLOCK_$(BLOCK_CORNER)); printf '%s\n' \
-		'.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(BLOCK_CORNER)' \
-		'.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' \
-		'.include $(abspath build/xschem/xo_squarer.spice)' \
-		".temp $$1" ".param supply=$$2" ".param common=$$3" > build/blocks/corner.spice
-	cd build/blocks && ngspice -b $(abspath benches/blocks/xo_squarer_tb.sp) | tee xo_squarer_tb.log | grep RESULT
-
-startup-model: the Verilog-A core does not exist yet, so there is nothing to run" >&2
+	@echo "startup-model: the Verilog-A core does not exist yet, so there is nothing to run" >&2
 	@exit 1
 
 clean:

@@ -9,11 +9,13 @@ xq XIN XOUT crystal ipre={ipre}
 
 * reference crystal with ideal 12 pF loads, passive, in the same runs. It shares
 * their time steps, so its frequency error against its exact value is the
-* integration error of the run. Its pins have no DC path, hence the .ic.
+* integration error of the run. The 1 Tohm resistors give its pins a DC path
+* for the operating point and take 0.04 per second off its decay rate of 4.45.
 xref REFA REFB crystal ipre=0.463u
 cref_a REFA 0 12p
 cref_b REFB 0 12p
-.ic v(REFA)=0 v(REFB)=0
+rref_a REFA 0 1T
+rref_b REFB 0 1T
 
 .control
 set wr_singlescale

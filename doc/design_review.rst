@@ -159,3 +159,9 @@ are ``signoff run signoff/xo32k.toml`` on the schematics unless a row says other
        crystal on the same time steps. The figure is the end farther from zero. The clock's own
        edges differ from the pins by the printed clock_minus_pins_ppm.
      - steady, rows clock_typical and clock at every corner
+   * - F7
+     - A sub-ns edge at the buffer's input is stepped over at T/200, and the clock showed an 8 ns
+       glitch at one edge in 100 cycles at tt. The same run at T/1000 was clean.
+     - minor
+     - 53 fF of cap_mim_m3_1 on the buffer input sets its edge near 2 ns, inside the 5 ns budget.
+     - steady and duty at every corner (the duty measurement refuses an irregular clock)

@@ -21,3 +21,7 @@ The first steady bench preset the charge on Cm at a voltage peak while the pins 
 ## Clock frequency lost in edge jitter and slow settling
 
 The steady bench first took the frequency from a separate run of 10 to 30 cycles at T/2000, started at an estimated balance point. At ss_0C it read -80 to -90 ppm where the pins at the ends of the two 100-cycle runs said -17 to -38 ppm. Two things were wrong. Each clock edge carried up to 10 ns of numerical jitter, because a regenerative edge in the squarer falls somewhere inside a time step. And the fresh start left the tail filter and the common mode drifting for more than 30 cycles, which moved the period by 100 ppm on its own. The separate run is gone. The frequency is now fitted through the pin crossings of the last 50 cycles of each 100-cycle run, after a check that the clock has an edge for every cycle. A passive reference crystal with ideal 12 pF loads runs in the same deck on the same time steps, and the ratio of its exact frequency to its simulated one removes the trapezoidal error of T/200 (60 to 80 ppm). The figure is the end of the two runs farther from zero, because the regulated amplitude lies between them.
+
+## Clock glitch at a time step of T/200
+
+Once the reference crystal's pins had a DC path, the high-amplitude run at tt showed an 8 ns pulse on CLK at one falling edge in 100 cycles, and the duty measurement refused the clock. The same run at T/1000 had no glitch, and one at T/400 still had one, so the pulse came from ngspice stepping over the sub-ns edge at the buffer's input rather than from the squarer's logic. The buffer input now carries 53 fF of cap_mim_m3_1, which sets its edge near 2 ns (1.0 to 2.3 ns in the squarer testbench), well inside the 5 ns that keeps the buffer's crowbar current small. The squarer's current rose from 28.5 to 31.6 nA at tt, and its duty cycle and delays did not move.
