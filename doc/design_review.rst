@@ -160,8 +160,9 @@ are ``signoff run signoff/xo32k.toml`` on the schematics unless a row says other
        edges differ from the pins by the printed clock_minus_pins_ppm.
      - steady, rows clock_typical and clock at every corner
    * - F7
-     - A sub-ns edge at the buffer's input is stepped over at T/200, and the clock showed an 8 ns
-       glitch at one edge in 100 cycles at tt. The same run at T/1000 was clean.
+     - The squarer's internal nodes hold a few fF, below what ngspice's step control sees with its
+       default chgtol, so their sub-ns edges were stepped over at T/200 and the clock glitched once
+       in 100 cycles at tt and at ff_70C. The same run at T/1000 was clean.
      - minor
-     - 53 fF of cap_mim_m3_1 on the buffer input sets its edge near 2 ns, inside the 5 ns budget.
+     - chgtol is 1e-16 C in every bench (the project's spice options).
      - steady and duty at every corner (the duty measurement refuses an irregular clock)

@@ -552,7 +552,3 @@ T {Comparator with cross-coupled loads} -60 -530 0 0 0.3 0.3 {}
 T {Starved inverter, bypassed once it switches} 2460 -662 0 0 0.3 0.3 {}
 T {Kick inverters} 3300 -662 0 0 0.3 0.3 {}
 T {Buffer drive} 4980 -530 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 240 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5400 210 0 0 {name=l_C1_top sig_type=std_logic lab=buffer_in}
-C {devices/lab_pin.sym} 5400 270 0 0 {name=l_C1_bot sig_type=std_logic lab=VSS}
-T {53 fF: buffer input edge near 2 ns. Without it the sub-ns edge is stepped over at T/200 and the clock glitches in simulation.} 5460 280 0 0 0.2 0.2 {}

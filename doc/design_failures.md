@@ -24,4 +24,4 @@ The steady bench first took the frequency from a separate run of 10 to 30 cycles
 
 ## Clock glitch at a time step of T/200
 
-Once the reference crystal's pins had a DC path, the high-amplitude run at tt showed an 8 ns pulse on CLK at one falling edge in 100 cycles, and the duty measurement refused the clock. The same run at T/1000 had no glitch, and one at T/400 still had one, so the pulse came from ngspice stepping over the sub-ns edge at the buffer's input rather than from the squarer's logic. The buffer input now carries 53 fF of cap_mim_m3_1, which sets its edge near 2 ns (1.0 to 2.3 ns in the squarer testbench), well inside the 5 ns that keeps the buffer's crowbar current small. The squarer's current rose from 28.5 to 31.6 nA at tt, and its duty cycle and delays did not move.
+Once the reference crystal's pins had a DC path, one 100-cycle run at tt and another at ff_70C each showed a pulse of 10 to 140 ns on CLK, and the duty measurement refused the clock. The same tt run at T/1000 was clean. In the glitching step the squarer's sharp node went from rail to rail and back in consecutive steps of 150 ns, and dipped to -0.5 V, which no device can do. ngspice's step control takes a node's error as a charge and ignores it below chgtol, 1e-14 C by default, while the squarer's internal nodes hold a few fF, so their sub-ns edges never shortened the step. Every bench now runs with chgtol at 1e-16 C, which adds about 4% of time points and removed the glitches in both runs. A 53 fF capacitor on the buffer input was tried first. It removed the glitch at tt but not at ff_70C, and it was taken out again.
