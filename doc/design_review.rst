@@ -56,7 +56,8 @@ are ``signoff run signoff/xo32k.toml`` on the schematics unless a row says other
      - serious
      - xo_ctrl will run as RTL through d_cosim. The duty bench runs 30 cycles a sample (20 of them
        at T/100 to set the start), and ``make check`` prints each bench's run time. The steady
-       bench is the longest, at about 90 s a corner here.
+       bench is the longest, at 90 to 104 s a corner here, and the whole check took 2.6 minutes on
+       8 cores (14 core-minutes).
      - the CI log's bench run times
    * - R7
      - res_xhigh_po loses its temperature coefficient in ngspice, so every such resistor is off by
@@ -69,7 +70,7 @@ are ``signoff run signoff/xo32k.toml`` on the schematics unless a row says other
      - Half-tail mismatch times Rs appears as a DC offset across the pins and moves the duty cycle.
      - minor
      - Rs is 4 Mohm and each tail half is one 32/8 device of eight fingers. The comparator inputs
-       stay DC-coupled because 30 samples stay within 49.0 to 52.0% at tt.
+       stay DC-coupled because 30 samples stay within 48.5 to 52.1% at tt.
      - duty, row duty_cycle_mismatch (30 samples)
    * - R9
      - The core impedance row passes a core whose margin with the crystal's 1.5 pF and the pins is 3.
@@ -146,8 +147,9 @@ are ``signoff run signoff/xo32k.toml`` on the schematics unless a row says other
      - The plan's 20 nA tail reference from a 10 nA PMOS turn gives 22.6 nA at tt once the regulator
        boost is added, and the plan's core budget of 320 nA at start-up becomes 365 nA.
      - minor
-     - Accepted. Supply current in steady oscillation is 0.354 uA at tt, under both the binding
-       0.8 uA and the stretch 0.5 uA.
+     - Accepted. Supply current in steady oscillation is 0.461 uA at tt (the run near 0.3 V, where
+       the regulator still gives the full tail), under both the binding 0.8 uA and the stretch
+       0.5 uA.
      - steady, rows supply_current and supply_current_stretch
    * - F6
      - The plan's frequency from 10 cycles at T/2000 after a fresh start read -90 ppm at ss_0C where

@@ -42,23 +42,23 @@ Every figure below is from the schematics (no block is drawn yet), simulated by 
 
 | Row | Limit | tt | ss_0C | ff_70C |
 |---|---|---|---|---|
-| clock_typical, clock (frequency error) | within 100 ppm | -26.0 | -46.3 | +36.2 |
-| supply_current | at most 0.8 uA at tt | 0.454 | | |
-| supply_current_stretch | at most 0.5 uA at tt | 0.454 | | |
-| negative_resistance (core impedance) | at least 350 kohm | 1467 | 1091 | 2096 |
-| negative_resistance_with_crystal | at least 350 kohm | 862 | 697 | 1006 |
-| amplitude_grows (from 0.3 V, last 50 of 100 cycles) | at least 0% | 0.92 | 0.95 | 0.91 |
-| amplitude_decays (from 0.7 V, last 50 of 100 cycles) | at least 0% | 0.45 | 0.43 | 0.48 |
-| drive_power | at most 0.1 uW | 0.053 | 0.064 | 0.043 |
-| duty_cycle | 40 to 60% | 50.5 | 50.7 | 50.5 |
-| duty_cycle_mismatch (30 samples) | 40 to 60% | 49.0 to 52.0 | | |
-| core_stability (residual after a kick) | at most 10% | 0.000 | 0.14 | 0.000 |
-| common_mode_stability (overshoot) | at most 25% | 0.85 | 0.78 | 0.91 |
-| power_up_start (growth from a 1 mV kick) | at least 1% | 16.7 | 13.9 | 19.9 |
+| clock_typical, clock (frequency error, ppm) | within 100 ppm | -22.6 | -38.0 | +43.0 |
+| supply_current (uA) | at most 0.8 uA at tt | 0.461 | | |
+| supply_current_stretch (uA) | at most 0.5 uA at tt | 0.461 | | |
+| negative_resistance, core impedance (kohm) | at least 350 kohm | 1467 | 1091 | 2096 |
+| negative_resistance_with_crystal (kohm) | at least 350 kohm | 862 | 697 | 1006 |
+| amplitude_grows, from 0.3 V over the last 50 of 100 cycles (%) | at least 0 | 1.01 | 0.86 | 1.03 |
+| amplitude_decays, from 0.7 V over the last 50 of 100 cycles (%) | at least 0 | 0.45 | 0.47 | 0.46 |
+| drive_power (uW) | at most 0.1 uW | 0.050 | 0.061 | 0.040 |
+| duty_cycle (%) | 40 to 60% | 50.6 | 50.6 | 50.6 |
+| duty_cycle_mismatch, 30 samples (%) | 40 to 60% | 48.5 to 52.1 | | |
+| core_stability, residual after a kick (%) | at most 10% | 0.000 | 0.14 | 0.000 |
+| common_mode_stability, overshoot (%) | at most 25% | 0.84 | 0.77 | 0.91 |
+| power_up_start, growth from a 1 mV kick (%) | at least 1% | 16.7 | 13.9 | 19.9 |
 | startup_time, startup_settling, model_agreement, supply_shift | | not built | | |
 | logic_bench, logic_reset, logic_routed, logic slack | | not built | | |
 
-The negative-resistance rows ask for the extracted core. They are met on the schematic only, and stand on the pending list with the layout. The frequency error is the end farther from zero of two 100-cycle runs that bracket the regulated amplitude (0.3 V growing, 0.7 V decaying). Supply current is the larger of the two, which is the one near 0.3 V, where the regulator still gives the full tail. Everything not yet met or built is in signoff/pending, which `make check` prints.
+The negative-resistance rows ask for the extracted core. They are met on the schematic only, and stand on the pending list with the layout. The frequency error is the end farther from zero of two 100-cycle runs that bracket the regulated amplitude (0.3 V growing, 0.7 V decaying). It is fitted through the pin crossings once the clock is shown to have an edge for every cycle, and a reference crystal on the same time steps removes the integration error. The clock's own edges carry 17 to 25 ppm of numerical jitter over 50 cycles against the pins. Supply current is the larger of the two, which is the one near 0.3 V, where the regulator still gives the full tail. Everything not yet met or built is in signoff/pending, which `make check` prints.
 
 ## Getting started
 
