@@ -1,7 +1,6 @@
 * Bench fixture shared by every deck of xo32k
 .include ../spice/xo32k.spice
 
-
 * supply and reference, the supply ramps only in the powerup bench
 .param supply_start=1 supply_ramp=1u
 vdd VDD 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
@@ -22,7 +21,6 @@ cpad_xout XOUT 0 1p
 
 * clock load: one flip-flop clock pin and 20 fF
 xff CLK 0 0 0 VDD VDD ff_q sky130_fd_sc_hd__dfxtp_1
-
 cclk CLK 0 20f
 
 * bench crystal, Butterworth-Van Dyke. The source across Lm steps from ipre to 0

@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before any circuit was drawn, in two readings and a review of the
 change that followed them (Design review of the architecture, findings R1 to R15). The table keeps
 each failing case with its fix and the run that covers it. Findings F1 to F6 came up while the
-first transistor version was built at typical and then run at all three corners. Runs named here
-are ``signoff run signoff/xo32k.toml`` on the schematics unless a row says otherwise.
+first transistor version was built at typical and then run at all three corners. Figures are from
+``signoff run signoff/xo32k.toml`` on the schematics, except that F2 to F4 describe prototype
+operating points of the first core and regulator decks, before the leaf cells were drawn.
 
 .. list-table::
    :header-rows: 1

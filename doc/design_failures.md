@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the macro, with its cause and the fix that went in.
+Each entry is a failure met while building the macro, with its cause and the fix that went in. The figures are from ngspice on the schematics as they stood at the time: the first three from prototype decks of the core, bias and regulator at the three corners, the others from `signoff sim` and `signoff run` of the named bench.
 
 ## Load and source capacitors a tenth of their size
 
@@ -21,6 +21,10 @@ The first steady bench preset the charge on Cm at a voltage peak while the pins 
 ## Clock frequency lost in edge jitter and slow settling
 
 The steady bench first took the frequency from a separate run of 10 to 30 cycles at T/2000, started at an estimated balance point. At ss_0C it read -80 to -90 ppm where the pins at the ends of the two 100-cycle runs said -17 to -38 ppm. Two things were wrong. Each clock edge carried up to 10 ns of numerical jitter, because a regenerative edge in the squarer falls somewhere inside a time step. And the fresh start left the tail filter and the common mode drifting for more than 30 cycles, which moved the period by 100 ppm on its own. The separate run is gone. The frequency is now fitted through the pin crossings of the last 50 cycles of each 100-cycle run, after a check that the clock has an edge for every cycle. A passive reference crystal with ideal 12 pF loads runs in the same deck on the same time steps, and the ratio of its exact frequency to its simulated one removes the trapezoidal error of T/200 (60 to 80 ppm). The figure is the end of the two runs farther from zero, because the regulated amplitude lies between them.
+
+## Operating point that only converged by the transient fallback
+
+The first reference crystal in the steady bench had its pins held only by .ic, which acts on the transient alone. The bench's own operating point, from which the tail filter's start is read, then had two floating nodes, and signoff noted that it converged only through ngspice's transient fallback. The reference pins now have 1 Tohm to ground, which costs 0.04 per second of its 4.45 per second decay rate and nothing of its frequency.
 
 ## Clock glitch at a time step of T/200
 
