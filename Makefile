@@ -8,13 +8,22 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: check test netlist venv negres stability steady duty powerup startup-model squarer-tb clean
+DRAWN := xo_core xo_reg
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlist $(VENV)/done
+.PHONY: check test netlist layout venv negres stability steady duty powerup off startup-model squarer-tb crossings clean
+
+# every configuration is run, and the check fails at the end if any of them failed
+check: netlist layout $(VENV)/done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	@sh scripts/bench_times.sh build/signoff/xo32k/spec
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		test ! -d build/signoff/$$name/spec || sh scripts/bench_times.sh build/signoff/$$name/spec; \
+	done; exit $$status
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -28,6 +37,14 @@ build/xschem/%.spice: xschem/%.sch
 		-o $(abspath build/xschem) -N $*.spice $<
 	@test -s $@
 
+layout: $(LAYOUTS)
+
+# one Magic script a drawn block, run in batch from the build folder
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
 venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt
@@ -36,7 +53,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # one bench at one corner, for example make steady CORNER=ff_70C
-negres stability steady duty powerup: netlist $(VENV)/done
+negres stability steady duty powerup off: netlist $(VENV)/done
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the squarer alone at tt, ss (1.62 V, 0 C) or ff (1.98 V, 70 C), outside sign-off
@@ -60,3 +77,7 @@ startup-model:
 
 clean:
 	rm -rf build
+
+# once outside CI; writes doc/crossings.md, which is committed with its run named
+crossings: netlist layout $(VENV)/done
+	$(PYTHON) scripts/crossings.py 3

@@ -14,5 +14,5 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 threshold = float(os.environ["SIGNOFF_VDD"]) / 2
 
 wave = read_wrdata(folder / "duty.txt", ["v(clk)"])
-duty = duty_cycle_pct(wave["time"], wave["v(clk)"], threshold, 6 * PERIOD, 10 * PERIOD)
+duty = duty_cycle_pct(wave["time"], wave["v(clk)"], threshold, 3.9 * PERIOD, 7.9 * PERIOD)
 print(f"duty_pct = {duty:.6g}")

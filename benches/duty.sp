@@ -11,6 +11,7 @@ xq XIN XOUT crystal ipre={ipre}
 set wr_singlescale
 set wr_vecnames
 
+save v(XIN) v(XOUT) v(CLK) v(xdut.xcore.tail_gate)
 op
 let value = v(xdut.xcore.tail_gate)
 alterparam tail_preset = $&value
@@ -29,9 +30,10 @@ alterparam ipre = $&value
 let value = cal_tail
 alterparam tail_preset = $&value
 
-* 10 cycles at T/200, of which the last 4 count
+* 8 cycles at T/1000, of which the last 4 count. At T/200 the squarer's few-fF
+* nodes can be stepped over, which leaves pulses on CLK that a finer step removes.
 reset
-tran 152.6n 305.2u 0 152.6n
+tran 30.52n 244.1u 0 30.52n
 wrdata duty.txt v(XIN) v(XOUT) v(CLK)
 .endc
 .end

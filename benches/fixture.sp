@@ -1,26 +1,33 @@
 * Bench fixture shared by every deck of xo32k
 .include ../spice/xo32k.spice
 
-* supply and reference, the supply ramps only in the powerup bench
-.param supply_start=1 supply_ramp=1u
+* supplies, ramped only in the powerup bench. The macro's own pin and the
+* reference source draw through 0 V meters, and the bench's own cells have a
+* supply of their own, so that their currents are never counted as the macro's.
+.param supply_start=1 supply_ramp=1u disable=0 iref_na=20
 vdd VDD 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
-iref VDD IREF 20n
-rref VDD IREF 1g
-cref VDD IREF 1p
+vbench VDD_BENCH 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
+vmacro VDD VDD_MACRO 0
+vreference VDD VDD_REFERENCE 0
 
-* enable from an hd inverter whose input is held low
-ven_in en_in 0 0
-xen en_in 0 0 VDD VDD EN sky130_fd_sc_hd__inv_1
+* 20 nA reference with 1 Gohm and 1 pF across it
+iref VDD_REFERENCE IREF {iref_na*1n}
+rref VDD_REFERENCE IREF 1g
+cref VDD_REFERENCE IREF 1p
+
+* enable from an hd inverter, high to run unless the deck sets disable=1
+ven_in en_in 0 {disable*vdd}
+xen en_in 0 0 VDD_BENCH VDD_BENCH EN sky130_fd_sc_hd__inv_1
 
 * macro
-xdut VDD 0 XIN XOUT IREF EN CLK xo32k
+xdut VDD_MACRO 0 XIN XOUT IREF EN CLK xo32k
 
 * pad and board on each crystal pin
 cpad_xin XIN 0 1p
 cpad_xout XOUT 0 1p
 
 * clock load: one flip-flop clock pin and 20 fF
-xff CLK 0 0 0 VDD VDD ff_q sky130_fd_sc_hd__dfxtp_1
+xff CLK 0 0 0 VDD_BENCH VDD_BENCH ff_q sky130_fd_sc_hd__dfxtp_1
 cclk CLK 0 20f
 
 * bench crystal, Butterworth-Van Dyke. The source across Lm steps from ipre to 0

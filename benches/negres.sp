@@ -6,10 +6,10 @@ c0 XIN XOUT 1.5p
 iac_crystal XOUT XIN dc 0 ac 1
 
 * second macro with its own reference and enable, no pads and no crystal
-iref2 VDD IREF2 20n
+iref2 VDD IREF2 {iref_na*1n}
 rref2 VDD IREF2 1g
 cref2 VDD IREF2 1p
-xen2 en_in 0 0 VDD VDD EN2 sky130_fd_sc_hd__inv_1
+xen2 en_in 0 0 VDD_BENCH VDD_BENCH EN2 sky130_fd_sc_hd__inv_1
 xcore_only VDD 0 YIN YOUT IREF2 EN2 CLK2 xo32k
 cclk2 CLK2 0 20f
 iac_core YOUT YIN dc 0 ac 1

@@ -9,7 +9,8 @@ xq XIN XOUT crystal ikick=1.544n
 .control
 set wr_singlescale
 set wr_vecnames
+save v(XIN) v(XOUT)
 tran 152.6n 6.052m 0 152.6n uic
-wrdata powerup.txt v(XIN) v(XOUT) i(vdd)
+wrdata powerup.txt v(XIN) v(XOUT)
 .endc
 .end

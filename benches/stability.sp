@@ -9,6 +9,7 @@ ikick_cm_xin 0 XIN dc 0 pulse(0 130n 3.1m 10n 10n 1u 1)
 ikick_cm_xout 0 XOUT dc 0 pulse(0 130n 3.1m 10n 10n 1u 1)
 
 .control
+save v(XIN) v(XOUT)
 tran 0.5u 6.1m 0 0.5u
 let vd = v(XIN) - v(XOUT)
 let vc = (v(XIN) + v(XOUT))/2

@@ -8,7 +8,8 @@ xbias VDD VSS IREF EN en_b pb tail_ref xo_bias
 xreg VDD VSS XIN XOUT cm tail_ref IREF pb en_b xo_reg
 xsquarer VDD VSS XIN XOUT IREF pb en_b CLK xo_squarer
 
-* estimated wire loads, dropped once a leaf is drawn
+* estimated wire loads of the nets between blocks. A drawn leaf carries only
+* its own wiring, so these stay until the top itself is drawn.
 * The crystal pins run the height of the macro to reach the load arrays, the
 * squarer and the regulator, so they carry the most wire.
 cw_xin XIN VSS 60f

@@ -68,14 +68,14 @@ C {devices/lab_pin.sym} 1560 -30 0 1 {name=l_R2_p sig_type=std_logic lab=XOUT}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l_R2_m sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l_R2_b sig_type=std_logic lab=VSS}
 T {20 Mohm, matched to R1} 1620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 1 {name=l_C1_top sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l_C1_bot sig_type=std_logic lab=XIN}
-T {Cc 2 pF, bottom plate on the drain where 12 pF sits} 360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C2 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+T {Cc 2 pF in two 22.3 um units (the generator stops at 30 um), bottom plate on the drain} 360 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l_C2_top sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l_C2_bot sig_type=std_logic lab=XOUT}
-T {Cc 2 pF} 780 240 0 0 0.2 0.2 {}
+T {Cc 2 pF, two units} 780 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=M5A
 W=32
 L=8
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 720 770 0 1 {name=l_C7_top sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l_C7_bot sig_type=std_logic lab=XOUT}
 T {1 pF bypass} 780 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 800 0 0 {name=M7
-W=1
+W=4
 L=4
 nf=1
 mult=1
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 1160 770 0 1 {name=l_M7_d sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l_M7_g sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 1160 830 0 1 {name=l_M7_s sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1160 800 0 1 {name=l_M7_b sig_type=std_logic lab=VSS}
-T {follower, Vgs sets the common mode about 0.65 V below VDD} 1200 840 0 0 0.2 0.2 {}
+T {follower, 4/4 so that the pins sit low enough for the loads at 0.7 V} 1200 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=M8
 W=1
 L=8

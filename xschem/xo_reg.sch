@@ -28,7 +28,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l_M1_d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l_M1_d sig_type=std_logic lab=det_vdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l_M1_g sig_type=std_logic lab=XIN}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l_M1_s sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l_M1_b sig_type=std_logic lab=VSS}
@@ -47,7 +47,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l_M2_d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l_M2_d sig_type=std_logic lab=det_vdd}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l_M2_g sig_type=std_logic lab=XOUT}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l_M2_s sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l_M2_b sig_type=std_logic lab=VSS}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1580 170 0 1 {name=l_M7_d sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l_M7_g sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l_M7_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 200 0 1 {name=l_M7_b sig_type=std_logic lab=VSS}
-T {discharges the hold node when disabled} 1620 240 0 0 0.2 0.2 {}
+T {holds the hold node low when disabled, so a re-enable starts at full boost} 1620 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M8
 W=1
 L=4
@@ -165,7 +165,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 370 0 1 {name=l_M8_d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l_M8_d sig_type=std_logic lab=det_vdd}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l_M8_g sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l_M8_s sig_type=std_logic lab=ref0}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l_M8_b sig_type=std_logic lab=VSS}
@@ -184,7 +184,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 370 0 1 {name=l_M9_d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 370 0 1 {name=l_M9_d sig_type=std_logic lab=det_vdd}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l_M9_g sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l_M9_s sig_type=std_logic lab=ref0}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l_M9_b sig_type=std_logic lab=VSS}
@@ -445,3 +445,22 @@ C {devices/lab_pin.sym} 1540 1000 0 0 {name=l_M22_g sig_type=std_logic lab=boost
 C {devices/lab_pin.sym} 1580 970 0 1 {name=l_M22_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 1000 0 1 {name=l_M22_b sig_type=std_logic lab=VDD}
 T {up to 10 nA more into the tail reference} 1620 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M23
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l_M23_d sig_type=std_logic lab=det_vdd}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l_M23_g sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l_M23_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l_M23_b sig_type=std_logic lab=VDD}
+T {opens the followers' drains when disabled; the floating pins drove them into the clamp} 360 1240 0 0 0.2 0.2 {}

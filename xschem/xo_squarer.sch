@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=XIN}
-T {weak inversion, 2 um2 for 3.4 mV offset, 2 to 4 fF on the pin} -60 45 0 0 0.2 0.2 {}
+T {weak inversion, 2 um2: 3.4 mV sigma alone, about 8.3 mV with loads and latch; 2 to 4 fF on the pin} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2
 W=2
 L=1
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 3380 -30 0 1 {name=l73 sig_type=std_logic lab=kick_up}
 C {devices/lab_pin.sym} 3380 30 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3380 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3340 0 0 0 {name=l76 sig_type=std_logic lab=sharp}
-T {trips near 0.5 V against M21} 3300 45 0 0 0.2 0.2 {}
+T {trips at 0.37 (ff_70C) to 0.60 V (ss_0C) against M21} 3300 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3360 -220 0 0 {name=M20
 W=0.42
 L=0.15
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 4220 -250 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4220 -190 0 1 {name=l90 sig_type=std_logic lab=kick_down}
 C {devices/lab_pin.sym} 4220 -220 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4180 -220 0 0 {name=l92 sig_type=std_logic lab=sharp}
-T {trips near VDD - 0.47 V against M25} 4140 -175 0 0 0.2 0.2 {}
+T {trips at VDD - 0.24 (ff_70C) to VDD - 0.64 V (ss_0C) against M25} 4140 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M24
 W=0.42
 L=0.15

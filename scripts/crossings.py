@@ -1,0 +1,160 @@
+"""Run the macro's benches once at the crossings of the specification's ranges and write doc/crossings.md."""
+
+import csv
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "xo32k.toml"
+BUILD = ROOT / "build" / "crossings"
+REPORT = ROOT / "doc" / "crossings.md"
+BENCHES = ["negres", "stability", "powerup", "steady", "off"]
+CORES = sys.argv[1] if len(sys.argv) > 1 else "4"
+
+# res_xhigh_po's body loses the kit's temperature coefficients in ngspice, so the
+# true value at temperature is set through the sheet resistance itself
+SHEET = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
+
+
+def true_sheet(rescap, temp):
+    sheet = SHEET[rescap]
+    delta = temp - 25.0
+    tc1 = -1.47e-3 - 5e-7 * sheet
+    tc2 = 2.7e-6
+    return sheet * (1 + tc1 * delta + tc2 * delta**2)
+
+
+# name, process, supply, temperature, res and cap, reference (nA), true resistors, what it shows
+CROSSINGS = [
+    ("ss_0C_rc_low", "ss", 1.62, 0, "low", 20, False, "passives against transistors, slow and cold"),
+    ("ff_70C_1v62_rc_high", "ff", 1.62, 70, "high", 20, False, "passives against transistors, fast and hot at low supply"),
+    ("ss_70C_1v62", "ss", 1.62, 70, "typical", 20, False, "slow and hot, the worst case for the negative resistance with the crystal"),
+    ("tt_1v62", "tt", 1.62, 27, "typical", 20, False, "frequency against supply on transistors"),
+    ("tt_1v98", "tt", 1.98, 27, "typical", 20, False, "frequency against supply on transistors"),
+    ("ss_0C_iref16", "ss", 1.62, 0, "high", 16, False, "reference 20% low"),
+    ("ss_0C_iref24", "ss", 1.62, 0, "high", 24, False, "reference 20% high"),
+    ("ff_70C_iref16", "ff", 1.98, 70, "low", 16, False, "reference 20% low"),
+    ("ff_70C_iref24", "ff", 1.98, 70, "low", 24, False, "reference 20% high"),
+    ("ss_0C_true_res", "ss", 1.62, 0, "high", 20, True, "res_xhigh_po at its true value at 0 C"),
+    ("ff_70C_true_res", "ff", 1.98, 70, "low", 20, True, "res_xhigh_po at its true value at 70 C"),
+]
+
+# figures in the report, by bench
+COLUMNS = [
+    ("negres", "rneg_kohm", "core impedance (kohm)"),
+    ("negres", "rneg_with_crystal_kohm", "with crystal (kohm)"),
+    ("stability", "residual_pct", "residual (%)"),
+    ("stability", "cm_ringing_pct", "cm overshoot (%)"),
+    ("powerup", "growth_pct", "power-up growth (%)"),
+    ("steady", "growth_from_low_pct", "growth from 0.3 V (%)"),
+    ("steady", "decay_from_high_pct", "decay from 0.7 V (%)"),
+    ("steady", "freq_low_ppm", "frequency at 0.3 V (ppm)"),
+    ("steady", "freq_high_ppm", "frequency at 0.7 V (ppm)"),
+    ("steady", "idd_ua", "supply (uA)"),
+    ("steady", "drive_uw", "drive (uW)"),
+    ("steady", "duty_pct", "duty (%)"),
+    ("steady", "load_margin_v", "load margin (V)"),
+    ("off", "idd_off_na", "disabled (nA)"),
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def corner_block(name, process, supply, temp, rescap, reference, true_res):
+    lines = ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {supply}", f"temp = {temp}"]
+    if rescap != "typical":
+        lines += [f'res = "{rescap}"', f'cap = "{rescap}"']
+    params = [f"iref_na = {reference}"]
+    if true_res:
+        params.append(f"sw_sky130_fd_pr__res_xhigh_po_rs = {true_sheet(rescap, temp):.1f}")
+    lines.append("params = {" + ", ".join(params) + "}")
+    return "\n".join(lines) + "\n"
+
+
+def figures(folder):
+    """Every 'name = number' line that a run's deck and post script printed."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    config = BUILD / "crossings.toml"
+    config.write_text(CONFIG.read_text() + "".join(corner_block(*crossing[:7]) for crossing in CROSSINGS))
+
+    out = BUILD / "run"
+    names = ",".join(crossing[0] for crossing in CROSSINGS)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", names,
+               "--samples", "0", "-j", CORES, "--out", str(out.relative_to(ROOT))]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (BUILD / "sim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"crossings: signoff sim exited {result.returncode}, see {BUILD / 'sim.log'}")
+
+    values = {}
+    for crossing in CROSSINGS:
+        for bench in BENCHES:
+            folder = out / "spec" / bench / crossing[0]
+            if not (folder / "run.log").exists():
+                sys.exit(f"crossings: no run of {bench} at {crossing[0]} in {folder}")
+            values[crossing[0], bench] = figures(folder)
+
+    with open(out / "spec" / "values.csv") as table:
+        netlists = sorted({row["netlist"] for row in csv.DictReader(table)})
+    missed = [line for line in result.stdout.splitlines()
+              if line.startswith("row ") and not re.match(r"row [^,]+, met ", line)]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    lines = [
+        "# Crossing runs",
+        "",
+        f"Generated by `make crossings` (scripts/crossings.py) on {datetime.date.today().isoformat()} from commit "
+        f"{commit}{' with uncommitted changes' if dirty else ''}, netlist: {', '.join(netlists)}. "
+        f"The run was `{' '.join(command)}`. Do not edit it by hand.",
+        "",
+        "| Crossing | Process | VDD (V) | Temp (C) | R and C | IREF (nA) | xhigh sheet (ohm/sq) | Shows |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, process, supply, temp, rescap, reference, true_res, shows in CROSSINGS:
+        sheet = f"{true_sheet(rescap, temp):.0f} (true)" if true_res else f"{SHEET[rescap]:.0f}"
+        lines.append(f"| {name} | {process} | {supply} | {temp} | {rescap} | {reference} | {sheet} | {shows} |")
+
+    lines += ["", "| Figure | " + " | ".join(crossing[0] for crossing in CROSSINGS) + " |",
+              "|---|" + "---|" * len(CROSSINGS)]
+    for bench, figure, label in COLUMNS:
+        cells = []
+        for crossing in CROSSINGS:
+            value = values[crossing[0], bench].get(figure)
+            cells.append("none" if value is None else f"{value:.4g}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+
+    # supply current per nA of reference
+    lines += ["", "Supply current per nA of reference, from the IREF crossings:", ""]
+    for corner in ("ss_0C", "ff_70C"):
+        low = values[f"{corner}_iref16", "steady"].get("idd_ua")
+        high = values[f"{corner}_iref24", "steady"].get("idd_ua")
+        if low is None or high is None:
+            lines.append(f"- {corner}: not measured")
+        else:
+            lines.append(f"- {corner}: {1000 * (high - low) / 8:.1f} nA per nA ({low:.3f} uA at 16 nA, {high:.3f} uA at 24 nA)")
+
+    lines += ["", "Rows that signoff reported as not met at a crossing:", ""]
+    lines += [f"- {line}" for line in missed] or ["- none"]
+    REPORT.write_text("\n".join(lines) + "\n")
+    print(f"crossings: wrote {REPORT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
