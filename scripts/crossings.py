@@ -14,9 +14,13 @@ REPORT = ROOT / "doc" / "crossings.md"
 BENCHES = ["negres", "stability", "powerup", "steady", "off"]
 CORES = sys.argv[1] if len(sys.argv) > 1 else "4"
 
-# res_xhigh_po's body loses the kit's temperature coefficients in ngspice, so the
-# true value at temperature is set through the sheet resistance itself
+# res_xhigh_po's body loses the kit's temperature coefficients in ngspice. The kit's
+# sheet resistance can't be overridden (a parameter with GAUSS in it keeps its first
+# definition), so the true value at temperature is reached by scaling each resistor's
+# length in a copy of the schematic netlists. Its own capacitance scales with it.
 SHEET = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
+LENGTH = re.compile(r"(sky130_fd_pr__res_xhigh_po_0p35\s.*?\bL=)([0-9.]+)", re.IGNORECASE)
+LENGTH_OFFSET = 0.0592
 
 
 def true_sheet(rescap, temp):
@@ -67,11 +71,35 @@ def corner_block(name, process, supply, temp, rescap, reference, true_res):
     lines = ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {supply}", f"temp = {temp}"]
     if rescap != "typical":
         lines += [f'res = "{rescap}"', f'cap = "{rescap}"']
-    params = [f"iref_na = {reference}"]
-    if true_res:
-        params.append(f"sw_sky130_fd_pr__res_xhigh_po_rs = {true_sheet(rescap, temp):.1f}")
-    lines.append("params = {" + ", ".join(params) + "}")
+    lines.append(f"params = {{iref_na = {reference}}}")
     return "\n".join(lines) + "\n"
+
+
+def scaled_netlists(folder, scale):
+    """Copies of the schematic netlists with every res_xhigh_po scaled in value by the given factor."""
+    folder.mkdir(parents=True, exist_ok=True)
+    count = 0
+    for netlist in sorted((ROOT / "build" / "xschem").glob("*.spice")):
+        text, found = LENGTH.subn(
+            lambda match: match.group(1) + f"{(float(match.group(2)) - LENGTH_OFFSET) * scale + LENGTH_OFFSET:.4f}",
+            netlist.read_text())
+        (folder / netlist.name).write_text(text)
+        count += found
+    if count == 0:
+        sys.exit(f"crossings: no res_xhigh_po found in build/xschem to scale")
+    return count
+
+
+def simulate(config, corners, out, schematic):
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", ",".join(corners),
+               "--samples", "0", "-j", CORES, "--out", str(out.relative_to(ROOT))]
+    if schematic:
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"crossings: signoff sim exited {result.returncode}, see {out.parent / (out.name + '.log')}")
+    return command, result.stdout
 
 
 def figures(folder):
@@ -90,30 +118,40 @@ def figures(folder):
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    config = BUILD / "crossings.toml"
-    config.write_text(CONFIG.read_text() + "".join(corner_block(*crossing[:7]) for crossing in CROSSINGS))
+    corners = "".join(corner_block(*crossing[:7]) for crossing in CROSSINGS)
 
-    out = BUILD / "run"
-    names = ",".join(crossing[0] for crossing in CROSSINGS)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", names,
-               "--samples", "0", "-j", CORES, "--out", str(out.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / "sim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"crossings: signoff sim exited {result.returncode}, see {BUILD / 'sim.log'}")
+    # one run for the crossings at the kit's resistor values, one for each true-value crossing
+    runs = []
+    config = BUILD / "crossings.toml"
+    config.write_text(CONFIG.read_text() + corners)
+    plain = [crossing[0] for crossing in CROSSINGS if not crossing[6]]
+    runs.append((plain, *simulate(config, plain, BUILD / "run", False), BUILD / "run"))
+    for name, process, supply, temp, rescap, reference, true_res, shows in CROSSINGS:
+        if not true_res:
+            continue
+        netlists = BUILD / "netlists" / name
+        scaled_netlists(netlists, true_sheet(rescap, temp) / SHEET[rescap])
+        text = CONFIG.read_text().replace('"build/xschem/{cell}.spice"', f'"{netlists.relative_to(ROOT)}/{{cell}}.spice"')
+        if str(netlists.relative_to(ROOT)) not in text:
+            sys.exit("crossings: the configuration's schematic path was not found")
+        config = BUILD / f"crossings_{name}.toml"
+        config.write_text(text + corners)
+        runs.append(([name], *simulate(config, [name], BUILD / name, True), BUILD / name))
 
     values = {}
-    for crossing in CROSSINGS:
-        for bench in BENCHES:
-            folder = out / "spec" / bench / crossing[0]
-            if not (folder / "run.log").exists():
-                sys.exit(f"crossings: no run of {bench} at {crossing[0]} in {folder}")
-            values[crossing[0], bench] = figures(folder)
-
-    with open(out / "spec" / "values.csv") as table:
-        netlists = sorted({row["netlist"] for row in csv.DictReader(table)})
-    missed = [line for line in result.stdout.splitlines()
-              if line.startswith("row ") and not re.match(r"row [^,]+, met ", line)]
+    netlists = set()
+    missed = []
+    for names, command, stdout, out in runs:
+        for name in names:
+            for bench in BENCHES:
+                folder = out / "spec" / bench / name
+                if not (folder / "run.log").exists():
+                    sys.exit(f"crossings: no run of {bench} at {name} in {folder}")
+                values[name, bench] = figures(folder)
+        with open(out / "spec" / "values.csv") as table:
+            netlists |= {row["netlist"] for row in csv.DictReader(table)}
+        missed += [line for line in stdout.splitlines()
+                   if line.startswith("row ") and not re.match(r"row [^,]+, met ", line)]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
@@ -121,14 +159,20 @@ def main():
         "# Crossing runs",
         "",
         f"Generated by `make crossings` (scripts/crossings.py) on {datetime.date.today().isoformat()} from commit "
-        f"{commit}{' with uncommitted changes' if dirty else ''}, netlist: {', '.join(netlists)}. "
-        f"The run was `{' '.join(command)}`. Do not edit it by hand.",
+        f"{commit}{' with uncommitted changes' if dirty else ''}, netlist: {', '.join(sorted(netlists))}. "
+        "Do not edit it by hand. The runs were:",
+        "",
+        *[f"- `{' '.join(command)}`" for names, command, stdout, out in runs],
+        "",
+        "The true-value crossings run the schematic netlists with every res_xhigh_po lengthened or shortened to its "
+        "value at temperature from the kit's tc1 = -1.47e-3 - 5e-7 x rsheet per K and tc2 = 2.7e-6 per K2. The "
+        "resistors' own capacitance scales with the length, so it is 7% high at 0 C and 10% low at 70 C in those two runs.",
         "",
         "| Crossing | Process | VDD (V) | Temp (C) | R and C | IREF (nA) | xhigh sheet (ohm/sq) | Shows |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for name, process, supply, temp, rescap, reference, true_res, shows in CROSSINGS:
-        sheet = f"{true_sheet(rescap, temp):.0f} (true)" if true_res else f"{SHEET[rescap]:.0f}"
+        sheet = f"{true_sheet(rescap, temp):.0f} (true, by length)" if true_res else f"{SHEET[rescap]:.0f}"
         lines.append(f"| {name} | {process} | {supply} | {temp} | {rescap} | {reference} | {sheet} | {shows} |")
 
     lines += ["", "| Figure | " + " | ".join(crossing[0] for crossing in CROSSINGS) + " |",

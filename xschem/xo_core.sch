@@ -146,14 +146,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 400 0 0 {name=C3 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 1140 370 0 1 {name=l_C3_top sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 1140 430 0 1 {name=l_C3_bot sig_type=std_logic lab=VSS}
 T {Cf 14.4 pF, dominant pole of the amplitude loop} 1200 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 400 0 0 {name=C4 model=cap_mim_m3_1 W=24.35 L=24.35 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 400 0 0 {name=C4 model=cap_mim_m3_1 W=24.35 L=24.35 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 370 0 1 {name=l_C4_top sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1560 430 0 1 {name=l_C4_bot sig_type=std_logic lab=s1}
-T {Cs half, 6 pF; the other half has its bottom plate on s2} 1620 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C5 model=cap_mim_m3_1 W=24.35 L=24.35 MF=5 spiceprefix=X}
+T {Cs half, 4.7 pF: at 6 pF the core relaxed at ss_0C with IREF 30% high; the other half has its bottom plate on s2} 1620 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C5 model=cap_mim_m3_1 W=24.35 L=24.35 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 1 {name=l_C5_top sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 300 630 0 1 {name=l_C5_bot sig_type=std_logic lab=s2}
-T {Cs half, 6 pF} 360 640 0 0 0.2 0.2 {}
+T {Cs half, 4.7 pF} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 600 0 0 {name=R4
 L=542
 model=res_xhigh_po_0p35
