@@ -13,7 +13,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test netlist layout venv negres stability steady duty powerup off startup-model squarer-tb crossings clean
+.PHONY: check test netlist layout layout-png venv negres stability steady duty powerup off startup-model squarer-tb crossings clean
 
 # every configuration is run, and the check fails at the end if any of them failed
 check: netlist layout $(VENV)/done
@@ -44,6 +44,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# layout pictures for the datasheet, drawn by KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $*
 
 venv: $(VENV)/done
 

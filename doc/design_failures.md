@@ -29,3 +29,15 @@ The first reference crystal in the steady bench had its pins held only by .ic, w
 ## Clock glitch at a time step of T/200
 
 Once the reference crystal's pins had a DC path, one 100-cycle run at tt and another at ff_70C each showed a pulse of 10 to 140 ns on CLK, and the duty measurement refused the clock. The same tt run at T/1000 was clean. In the glitching step the squarer's sharp node went from rail to rail and back in consecutive steps of 150 ns, and dipped to -0.5 V, which no device can do. ngspice's step control takes a node's error as a charge and ignores it below chgtol, 1e-14 C by default, while the squarer's internal nodes hold a few fF, so their sub-ns edges never shortened the step. Every bench now runs with chgtol at 1e-16 C, which adds about 4% of time points and removed the glitches in both runs. A 53 fF capacitor on the buffer input was tried first. It removed the glitch at tt but not at ff_70C, and it was taken out again.
+
+## Core relaxed at ss_0C with the reference 30% high
+
+The first crossing runs (`make crossings` on the schematics, Cs of two 6 pF halves) left every row met, but the stability bench at ss_0C with 24 nA into IREF kept 5.0% of its 10 mV kick after 2.6 ms, a 14.5 kHz mode with a damping ratio near 0.015. Runs of the same bench at 26, 28, 32 and 40 nA gave 49%, 374%, 743% and 1103%, so a reference 30% high made the core relax instead of waiting for the crystal. More tail current raises gm, and at ss_0C the high MIM corner put Cs at 13.2 pF, near the top of the window where the split tail's source coupling stops damping the cross-coupled pair. Each Cs half is now four 24.35 um units (4.7 pF, 9.5 pF in all), and the same runs read 2e-7% from 16 to 40 nA. The negative resistance with the crystal fell from 685 to 990 kohm to 583 to 654 kohm over the three corners, and 487 kohm at the weakest crossing (ff, 70 C, 1.62 V, passives high). The rows core_stability_reference and negative_resistance_with_crystal_reference now hold both figures with the reference 20% low and high at every corner.
+
+## Operating point error on two mismatch samples
+
+After the fixture gave the macro and the reference meters of their own and the regulator its drain switch, two of the 30 duty samples at tt printed "out of range for ^" from a res_xhigh_po body (once in xo_reg's offset resistor, once in a gate-bias resistor of xo_core). From all nodes at zero, ngspice's first Newton step of the operating point drove the resistor's voltage to about 1e204 V before gmin stepping reached the right point, and signoff voids any run with an ngspice error. Every bench now runs with the option noopiter, which starts the operating point with gmin stepping. The two samples then gave the same operating point to 0.1 uV without an error.
+
+## True resistor values that the kit would not take
+
+The first true-value crossing runs set the kit's sheet resistance of res_xhigh_po through a corner parameter, and read exactly what the plain corner read. ngspice keeps the first definition of a parameter whose expression holds GAUSS, as the kit's does, so the override was silently ignored. The true-value crossings now scale each resistor's length in a copy of the schematic netlists, and doc/crossings.md says that the resistors' own capacitance scales with it.
