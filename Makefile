@@ -13,7 +13,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test netlist layout layout-png venv negres stability steady duty powerup off startup-model squarer-tb crossings clean
+.PHONY: check test results netlist layout layout-png venv negres stability steady duty powerup off startup-model squarer-tb crossings clean
 
 # every configuration is run, and the check fails at the end if any of them failed
 check: netlist layout $(VENV)/done
@@ -24,6 +24,10 @@ check: netlist layout $(VENV)/done
 		name=$$(basename $$config .toml); \
 		test ! -d build/signoff/$$name/spec || sh scripts/bench_times.sh build/signoff/$$name/spec; \
 	done; exit $$status
+
+# the results table of README.md, from the last make check
+results: $(VENV)/done
+	$(PYTHON) scripts/results.py
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -60,7 +64,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # one bench at one corner, for example make steady CORNER=ff_70C
-negres stability steady duty powerup off: netlist $(VENV)/done
+negres stability steady duty powerup off: netlist layout $(VENV)/done
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the squarer alone at tt, ss (1.62 V, 0 C) or ff (1.98 V, 70 C), outside sign-off

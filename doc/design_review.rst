@@ -2,11 +2,16 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, in two readings and a review of the
-change that followed them (Design review of the architecture, findings R1 to R15). The table keeps
-each failing case with its fix and the run that covers it. Findings F1 to F6 came up while the
-first transistor version was built at typical and then run at all three corners. Figures are from
-``signoff run signoff/xo32k.toml`` on the schematics, except that F2 to F4 describe prototype
-operating points of the first core and regulator decks, before the leaf cells were drawn.
+change that followed them (Design review of the architecture, findings R1 to R15). The first
+transistor design and the plan for the drawn blocks had a further review, findings R16 to R28. The
+table keeps each failing case with its fix and the run that covers it. Findings F1 to F7 came up while
+the first transistor version was built at typical and then run at all three corners, and F8 to F10
+while it was repaired, run at the crossings and drawn. Figures before F8 are from
+``signoff run signoff/xo32k.toml`` on the schematics, except that F2 and F3 describe prototype
+operating points of the first core and regulator decks, before the leaf cells were drawn. Figures
+from R16 on are from ``signoff sim`` and ``signoff run`` of the named bench on 2026-12-22, with
+xo_core and xo_reg extracted from their layouts where the entry says so, and from ``make crossings``
+(doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +69,10 @@ operating points of the first core and regulator decks, before the leaf cells we
      - res_xhigh_po loses its temperature coefficient in ngspice, so every such resistor is off by
        about 4% at 0 C and 6% at 70 C.
      - minor
-     - Crossing runs with the resistors scaled to their true values. These runs have not been
-       made yet and stand on the pending list.
-     - not yet covered
+     - Crossing runs with every res_xhigh_po scaled to its true value by its length (R25, F10). At
+       ss_0C and ff_70C the negative resistance with the crystal reads 584 and 593 kohm, growth from
+       0.3 V 0.82% and 0.71%, decay from 0.7 V 0.45% and 0.53%. No row moves out of its limit.
+     - make crossings (doc/crossings.md, rows ss_0C_true_res and ff_70C_true_res)
    * - R8
      - Half-tail mismatch times Rs appears as a DC offset across the pins and moves the duty cycle.
      - minor
@@ -88,10 +94,11 @@ operating points of the first core and regulator decks, before the leaf cells we
    * - R11
      - The row with the crystal fails at ff_70C once the kit resistors' own capacitance is counted.
      - serious
-     - Cs is 12 pF, Rb is drawn at the minimum width of 0.35 um, and the schematic carries the kit
-       resistors' own capacitance. The figure is 697 to 1006 kohm over the corners. The crossing run
-       at slow process and 70 C is still to be made.
-     - negres at every corner; the crossing runs (pending)
+     - Rb is drawn at the minimum width of 0.35 um, and the schematic carries the kit resistors' own
+       capacitance. Cs was first 12 pF and is now 9.5 pF (F8). With xo_core extracted the figure is
+       577 to 713 kohm over the corners, and 560 kohm slow and hot at 1.62 V, 500 kohm at the
+       weakest crossing (ff, 70 C, 1.62 V, passives high).
+     - negres at every corner; make crossings (ss_70C_1v62 and ff_70C_1v62_rc_high)
    * - R12
      - A pin-level Verilog-A model can't meet model_agreement.
      - serious
@@ -140,10 +147,11 @@ operating points of the first core and regulator decks, before the leaf cells we
      - The common mode of the pins is VDD less the load's Vsg and plus the follower's Vgs. With a
        wide follower it left too little headroom for the loads at 0.7 V peak differential.
      - minor
-     - Follower 1/4, loads 2/20. The pins sit at 0.93 V (ss_0C), 1.15 V (tt) and 1.37 V
-       (ff_70C), which leaves at least 0.23 V for the loads at 0.35 V per pin and 0.33 V for the tail
-       halves at ss_0C.
-     - negres operating point (vcm_v, vtail_v); steady, row amplitude_decays
+     - Follower 1/4, loads 2/20, with the pins at 0.93 V (ss_0C), 1.15 V (tt) and 1.37 V (ff_70C).
+       That left the loads 2 mV above saturation at the peaks of 0.7 V at ff_70C (R17), because the
+       common mode rises with the swing. The follower is now 4/4 and the pins sit at 0.87, 1.09 and
+       1.32 V.
+     - negres operating point (vcm_v, vtail_v); steady, load_margin_v and row amplitude_decays
    * - F5
      - The plan's 20 nA tail reference from a 10 nA PMOS turn gives 22.6 nA at tt once the regulator
        boost is added, and the plan's core budget of 320 nA at start-up becomes 365 nA.
@@ -169,3 +177,123 @@ operating points of the first core and regulator decks, before the leaf cells we
      - minor
      - chgtol is 1e-16 C in every bench (the project's spice options).
      - steady and duty at every corner (the duty measurement refuses an irregular clock)
+   * - R16
+     - With EN low the pins float up to VDD - 0.2 V and xo_reg's detector followers drive the hold
+       node into its disable clamp: 18.8, 28.0 and 34.9 uA at ss_0C, tt and ff_70C.
+     - serious
+     - A pfet in xo_reg (M23, gate en_b) opens the drains of all four followers when disabled, and
+       the clamp's comment now says that it holds the hold node low for a re-enable at full boost.
+       The off bench (EN low, 1 ms from the operating point, the macro's own pin) reads 0.066 nA at
+       ss_0C, 0.11 nA at tt and 4.1 nA at ff_70C with xo_reg extracted, and CLK stays at 0 V.
+     - off, rows disabled_current (at most 10 nA) and disabled_clock at every corner
+   * - R17
+     - At 0.7 V peak differential at ff_70C the loads keep 0.178 V against a Vdsat of 0.176 V,
+       because the common mode rises 77 mV with the swing.
+     - moderate
+     - The common-mode follower is 4/4 in place of 1/4, which puts the pins 60 mV lower. The
+       steady bench prints the loads' margin at the peaks against the Vdsat of a replica load on
+       the same gate: 0.066 V at ff_70C with xo_core extracted, and 0.061 V at the weakest crossing.
+       The tail halves keep 0.29 V at ss_0C. F4 is corrected.
+     - steady, load_margin_v at every corner; make crossings
+   * - R18
+     - The supply figure counted the bench's clock-load flip-flop, whose latch a trapezoidal step
+       can leave balanced at 17.7 uA.
+     - serious
+     - The figure is the macro's own VDD pin plus the reference source, each through a 0 V meter,
+       and the bench's flip-flop and EN inverter have a supply of their own. The steady bench
+       prints the largest one-cycle supply charge against the median (supply_charge_spread, 1.02
+       to 1.11 on the schematics). tests/test_supply.py checks the charge of a record with a
+       17.7 uA spike.
+     - steady, row supply_current; tests/test_supply.py
+   * - R19
+     - EN cuts CLK at once and can leave one short pulse.
+     - moderate
+     - READY will fall with EN and rise only on a clock edge, and the datasheet will say that CLK
+       is valid only while READY is high. This belongs to xo_ctrl, which is not built yet.
+     - logic_bench (pending)
+   * - R20
+     - Supply current and start-up follow the reference current (0.868 uA at 40 nA).
+     - minor
+     - The crossing runs put IREF at 16 and 24 nA at ss_0C and ff_70C: 23 to 25 nA of supply per nA
+       of reference. They also found that a reference 30% high made the core relax at ss_0C (F8),
+       so two rows now hold core stability and the negative resistance with the crystal at 16 and
+       24 nA at every corner. The datasheet will state the range.
+     - rows core_stability_reference and negative_resistance_with_crystal_reference; make crossings
+   * - R21
+     - 43 and 86 ns pulses appeared on CLK at T/200 with chgtol at 1e-16, and were gone at T/1000.
+     - minor
+     - No row reads CLK from a T/200 run. The steady bench adds 8 cycles at T/1000 after each
+       100-cycle run for the edge count and the duty cycle, and the duty bench runs its last 8
+       cycles at T/1000.
+     - steady and duty at every corner, with xo_core and xo_reg extracted
+   * - R22
+     - The frequency follows the amplitude (33 ppm between the two steady runs at tt).
+     - minor
+     - The crossing runs give the frequency at tt and 1.62 and 1.98 V: 9.4 and 14.1 ppm at 0.3 V,
+       -23.2 and -22.5 ppm at 0.7 V. The model must carry the susceptance against gm, and the
+       datasheet will compare its supply shift with these figures.
+     - make crossings (tt_1v62, tt_1v98); supply_shift (pending)
+   * - R23
+     - Resistors drawn as series segments slow every extracted bench five to eight times.
+     - serious
+     - Every res_xhigh_po is one snake from the kit's generator and extracts as one device within
+       0.12% of the schematic length. With xo_core extracted the steady bench took 59 s at tt
+       against 48 s on the schematic, and powerup 23 to 26 s against 20 s.
+     - the CI log's bench run times
+   * - R24
+     - Cc of one 31.6 um MIM unit is drawn 10% small by the kit's generator.
+     - moderate
+     - Cc is two 22.3 um units. negres and stability were run again at the three corners and met
+       (xo_core extracted: 577 to 713 kohm with the crystal, residual at most 0.008%). Magic's
+       extraction adds metal4 over metal3 across every MIM on top of the device, about 4.5% of Cc
+       and 4.7% of Cs, and the extracted figures include it.
+     - LVS of xo_core; negres and stability
+   * - R25
+     - The plan's temperature coefficient of res_xhigh_po was half the kit's.
+     - moderate
+     - The crossing runs scale every res_xhigh_po by the kit's tc1 and tc2 at the corner's own
+       sheet resistance (x1.067 at ss_0C, x0.901 at ff_70C), by length, because the kit's sheet
+       parameter can't be overridden (F10).
+     - make crossings (ss_0C_true_res, ff_70C_true_res)
+   * - R26
+     - xo_ctrl through d_cosim in an analog bench can't fail, and a crossing through the unknown
+       band counts double.
+     - moderate
+     - No analog bench carries xo_ctrl. READY will be judged in Icarus by the logic bench. Not built
+       yet.
+     - logic_bench and logic_reset (pending)
+   * - R27
+     - A brown-out reset that holds EN low below 1.62 V would stop half of the parts at 1.62 V.
+     - moderate
+     - The README port table now says that the power-on reset holds EN low until VDD has settled and
+       the brown-out reset pulls it low below its threshold, which lies below 1.62 V, and that EN is
+       never tied high.
+     - README port table; logic_bench (pending)
+   * - R28
+     - The model bench's netlist carries only the cells that it lists.
+     - minor
+     - The model bench will list all five leaves. Not built yet.
+     - model_agreement (pending)
+   * - F8
+     - At ss_0C with 24 nA into IREF the core kept 5% of a kick after 2.6 ms (a 14.5 kHz mode), and
+       from 26 nA it relaxed, with Cs at 12 pF (13.2 pF at the high MIM corner).
+     - serious
+     - Cs is two halves of four 24.35 um units (9.5 pF). The residual is now below 1e-6% from 16 to
+       40 nA at ss_0C on the schematic, and below 0.012% at every corner and crossing with xo_core
+       extracted. The negative resistance with the crystal fell by about 15% and stays above 465
+       kohm everywhere.
+     - rows core_stability_reference and negative_resistance_with_crystal_reference
+   * - F9
+     - Two of 30 duty samples printed an ngspice error from a res_xhigh_po body in the first Newton
+       step of the operating point, which voids the run.
+     - minor
+     - Every bench runs with the option noopiter, which starts the operating point with gmin
+       stepping. The two samples reach the same point without an error.
+     - duty, row duty_cycle_mismatch
+   * - F10
+     - A corner parameter that sets res_xhigh_po's sheet resistance is ignored, because ngspice keeps
+       the first definition of a parameter whose expression holds GAUSS.
+     - minor
+     - The true-value crossings scale each resistor's length in a copy of the schematic netlists.
+       Their own capacitance scales with it (7% high at 0 C, 10% low at 70 C in those runs).
+     - make crossings

@@ -1,0 +1,99 @@
+"""Write the results table of README.md from the last `make check` (signoff run of every configuration)."""
+
+import csv
+import datetime
+import json
+import subprocess
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+README = ROOT / "README.md"
+BEGIN = "<!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->"
+END = "<!-- results end -->"
+CORNERS = ["tt", "ss_0C", "ff_70C"]
+
+
+def rows_of(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(ROOT / data["include"])
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"at least {row['min']}{unit}"
+    return f"at most {row['max']}{unit}"
+
+
+def cell(entries):
+    """Values of one row at one corner: plain, over samples, or at each 'at' setting."""
+    if not entries:
+        return ""
+    plain = [value for qualifier, value in entries if not qualifier]
+    samples = [value for qualifier, value in entries if qualifier.startswith("sample")]
+    settings = [(qualifier, value) for qualifier, value in entries if qualifier and not qualifier.startswith("sample")]
+    parts = [f"{value:.4g}" for value in plain]
+    if samples:
+        parts.append(f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)")
+    parts += [f"{value:.4g} ({qualifier})" for qualifier, value in settings]
+    return ", ".join(parts)
+
+
+def table(config):
+    name = config.stem
+    folder = ROOT / "build" / "signoff" / name
+    report = json.loads((folder / "report.json").read_text())
+    values = defaultdict(list)
+    netlists = set()
+    with open(folder / "spec" / "values.csv") as source:
+        for entry in csv.DictReader(source):
+            corner, _, qualifier = entry["where"].partition(" ")
+            values[entry["row"], corner].append((qualifier, float(entry["value"])))
+            netlists.add(entry["netlist"])
+    status = {item["name"]: item["status"] for item in report["checks"].get("spec", {}).get("items", [])}
+
+    lines = [f"**{name}** (verdict {report['verdict']}, netlist: {', '.join(sorted(netlists)) or 'none'})", "",
+             "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows_of(config):
+        cells = [cell(values.get((row["name"], corner), [])) for corner in CORNERS]
+        flag = status.get(row["name"], "not reported")
+        if row.get("stretch"):
+            flag += " (stretch)"
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {flag} |")
+    return lines
+
+
+def main():
+    configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = [BEGIN, "",
+             f"From `make check` (`signoff run` on every configuration in signoff/) at commit {commit}, "
+             f"written on {datetime.date.today().isoformat()}. In xo32k, xo_core and xo_reg are their extracted "
+             "layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty "
+             "cell is a row that is not run at that corner, and a pending row is on signoff/pending.", ""]
+    for config in configs:
+        if not (ROOT / "build" / "signoff" / config.stem / "report.json").exists():
+            sys.exit(f"results: no signoff run of {config.name}; run make check first")
+        lines += table(config) + [""]
+    lines.append(END)
+
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit("results: README.md has no results markers")
+    head, _, rest = text.partition(BEGIN)
+    _, _, tail = rest.partition(END)
+    README.write_text(head + "\n".join(lines) + tail)
+    print("results: README.md table written")
+
+
+if __name__ == "__main__":
+    main()

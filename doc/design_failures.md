@@ -41,3 +41,11 @@ After the fixture gave the macro and the reference meters of their own and the r
 ## True resistor values that the kit would not take
 
 The first true-value crossing runs set the kit's sheet resistance of res_xhigh_po through a corner parameter, and read exactly what the plain corner read. ngspice keeps the first definition of a parameter whose expression holds GAUSS, as the kit's does, so the override was silently ignored. The true-value crossings now scale each resistor's length in a copy of the schematic netlists, and doc/crossings.md says that the resistors' own capacitance scales with it.
+
+## Cc top plates open in the first extraction of xo_core
+
+The first layout of xo_core reached each Cc's top plate with a metal4 tab from above the array's upper edge. Past the last unit, the kit's MIM generator draws the top plate only as a 0.52 um strip at the unit's centre, so the tab missed the plate, and LVS found g1 and g2 cut off from C2 and C1 (22 layout nets against 16). Each Cc is now reached only at its side edges, the gate on the outer edge of the top plate and the drain on the bottom plate's contact strip, and the Cf tabs start inside the plate.
+
+## MIM and snake details in the first layout of xo_reg
+
+The first placement of the hold capacitor failed Magic's capm.11 and KLayout's capm.2b_a, because the hold track on metal3 ran 0.8 um from the capacitor's bottom plate where 1.34 and 1.2 um are needed to unrelated metal3. The capacitor now sits 1.65 um higher. Two generator details needed wiring by hand: the snake resistor's end contacts come without mcon and metal1, and two MIM units from one call (nx = 2) leave their plates apart, so the script joins the bottom plates in metal3 and brings both top plates down in metal4.
