@@ -60,10 +60,11 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
    * - R6
      - The first CPU budget did not fit CI.
      - serious
-     - xo_ctrl will run as RTL through d_cosim. The duty bench runs 30 cycles a sample (20 of them
-       at T/100 to set the start), and ``make check`` prints each bench's run time. The steady
-       bench is the longest, at 90 to 104 s a corner here, and the whole check took 2.6 minutes on
-       8 cores (14 core-minutes).
+     - xo_ctrl is not carried by any analog bench (R26). The duty bench runs 28 cycles a sample (20
+       of them at T/100 to set the start, 8 at T/1000), and ``make check`` prints each bench's run
+       time. The steady bench is the longest, at 61 to 69 s a corner with xo_core and xo_reg
+       extracted, and the whole check took 4.1 minutes on 8 cores (23 core-minutes) on a clean
+       clone, faults included.
      - the CI log's bench run times
    * - R7
      - res_xhigh_po loses its temperature coefficient in ngspice, so every such resistor is off by

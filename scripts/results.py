@@ -48,26 +48,49 @@ def cell(entries):
     return ", ".join(parts)
 
 
+def pending_rows(name):
+    """Rows of this configuration on signoff/pending."""
+    rows = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            rows.add(parts[2])
+    return rows
+
+
+def netlist_text(config):
+    data = tomllib.loads(config.read_text())
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    if data.get("library", {}).get("layout"):
+        return "extracted layout"
+    if drawn:
+        return f"{' and '.join(drawn)} extracted, the other blocks schematic"
+    return "schematic"
+
+
 def table(config):
     name = config.stem
     folder = ROOT / "build" / "signoff" / name
     report = json.loads((folder / "report.json").read_text())
     values = defaultdict(list)
-    netlists = set()
     with open(folder / "spec" / "values.csv") as source:
         for entry in csv.DictReader(source):
             corner, _, qualifier = entry["where"].partition(" ")
             values[entry["row"], corner].append((qualifier, float(entry["value"])))
-            netlists.add(entry["netlist"])
     status = {item["name"]: item["status"] for item in report["checks"].get("spec", {}).get("items", [])}
+    pending = pending_rows(name)
 
-    lines = [f"**{name}** (verdict {report['verdict']}, netlist: {', '.join(sorted(netlists)) or 'none'})", "",
+    lines = [f"**{name}** (verdict {report['verdict']}, {netlist_text(config)})", "",
              "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows_of(config):
         cells = [cell(values.get((row["name"], corner), [])) for corner in CORNERS]
-        flag = status.get(row["name"], "not reported")
-        if row.get("stretch"):
-            flag += " (stretch)"
+        if row["name"] in pending:
+            flag = "pending"
+        elif row.get("stretch"):
+            flag = "stretch, gates nothing" if any(cells) else "stretch, not built"
+        else:
+            flag = status.get(row["name"], "not reported")
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {flag} |")
     return lines
 

@@ -43,6 +43,57 @@ The macro meets every transistor row of the specification at tt, ss_0C and ff_70
 The frequency error is the end farther from zero of two 100-cycle runs that bracket the regulated amplitude (0.3 V growing, 0.7 V decaying). It is fitted through the pin crossings of the last 50 cycles and corrected by a reference crystal on the same time steps. The clock's edge count and duty cycle come from 8 further cycles of each run at a step of T/1000, because at T/200 the squarer's few-fF nodes can be stepped over. Supply current is the macro's own VDD pin plus the reference source's current, the larger of the two runs.
 
 <!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
+
+From `make check` (`signoff run` on every configuration in signoff/) at commit 9609d24, written on 2026-12-23. In xo32k, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+
+**xo32k** (verdict OPEN, xo_core and xo_reg extracted, the other blocks schematic)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| clock_typical | -100 to 100 ppm | -23.01 |  |  | pass |
+| clock | -100 to 100 ppm | -23.01 | -37.97 | 45.03 | pass |
+| supply_current | at most 0.8 uA | 0.4575 |  |  | pass |
+| negative_resistance | at least 350 kohm | 1508 | 1083 | 2157 | pass |
+| negative_resistance_with_crystal | at least 350 kohm | 678.2 | 576.6 | 713.4 | pass |
+| amplitude_grows | at least 0 % | 0.8988 | 0.7476 | 0.9269 | pass |
+| amplitude_decays | at least 0 % | 0.459 | 0.4854 | 0.4554 | pass |
+| drive_power | at most 0.1 uW | 0.04984 | 0.06099 | 0.04011 | pass |
+| duty_cycle | 40 to 60 % | 50.65 | 50.8 | 50.47 | pass |
+| duty_cycle_mismatch | 40 to 60 % | 47.96 to 52.81 (30 samples) |  |  | pass |
+| startup_time | at most 1.5 s |  |  |  | pending |
+| startup_settling | at most 5 % |  |  |  | pending |
+| model_agreement | at most 10 % |  |  |  | pending |
+| core_stability | at most 10 % | 8.032e-05 | 6.35e-07 | 0.007853 | pass |
+| common_mode_stability | at most 25 % | 0.9675 | 0.9194 | 1.078 | pass |
+| power_up_start | at least 1 % | 12.73 | 11.54 | 13.27 | pass |
+| supply_current_stretch | at most 0.5 uA | 0.4575 |  |  | stretch, gates nothing |
+| supply_shift | at most 2 ppm |  |  |  | stretch, not built |
+| logic_bench | at most 0 |  |  |  | pending |
+| logic_reset | at most 0 |  |  |  | pending |
+| logic_routed | at most 0 |  |  |  | pending |
+| logic_setup_slow | at least 0 ns |  |  |  | pending |
+| logic_hold_slow | at least 0 ns |  |  |  | pending |
+| logic_setup_fast | at least 0 ns |  |  |  | pending |
+| logic_hold_fast | at least 0 ns |  |  |  | pending |
+| disabled_current | at most 10 nA | 0.1123 | 0.06625 | 4.111 | pass |
+| disabled_clock | -0.1 to 0.18 V | 4.672e-09 | 3.271e-09 | 3.588e-08 | pass |
+| amplitude_grows_mismatch | at least 0 % | 0.7199 to 1.004 (10 samples) |  |  | pass |
+| amplitude_decays_mismatch | at least 0 % | 0.4092 to 0.5172 (10 samples) |  |  | pass |
+| core_stability_reference | at most 10 % | 8.932e-05 (iref_na=16), 7.333e-05 (iref_na=24) | 1.047e-06 (iref_na=16), 3.064e-07 (iref_na=24) | 0.008688 (iref_na=16), 0.007247 (iref_na=24) | pass |
+| negative_resistance_with_crystal_reference | at least 350 kohm | 546.4 (iref_na=16), 806.4 (iref_na=24) | 465.6 (iref_na=16), 685 (iref_na=24) | 577.8 (iref_na=16), 835 (iref_na=24) | pass |
+
+**xo_core** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| core_impedance | at least 350 kohm | 1433 | 1060 | 1976 | pass |
+
+**xo_reg** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| half_boost_amplitude | 0.3 to 0.7 V | 0.402 | 0.4478 | 0.3666 | pass |
+
 <!-- results end -->
 
 ## Getting started
