@@ -68,7 +68,7 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
      - the CI log's bench run times
    * - R7
      - res_xhigh_po loses its temperature coefficient in ngspice, so every such resistor is off by
-       about 4% at 0 C and 6% at 70 C.
+       about 6% low at 0 C and 12% high at 70 C.
      - minor
      - Crossing runs with every res_xhigh_po scaled to its true value by its length (R25, F10). At
        ss_0C and ff_70C the negative resistance with the crystal reads 584 and 593 kohm, growth from
