@@ -77,9 +77,11 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
    * - R8
      - Half-tail mismatch times Rs appears as a DC offset across the pins and moves the duty cycle.
      - minor
-     - Rs is 4 Mohm and each tail half is one 32/8 device of eight fingers. The comparator inputs
-       stay DC-coupled because 30 samples stay within 48.5 to 52.1% at tt.
-     - duty, row duty_cycle_mismatch (30 samples)
+     - Rs is 4 Mohm and each tail half is one 32/8 device of eight fingers, drawn interdigitated
+       with the mirror diode at the centre. The comparator inputs stay DC-coupled because 30
+       samples stay within 47.96 to 52.81% at tt with xo_core and xo_reg extracted. The steady
+       bench prints the pins' DC offset at start-up bias, -9.4 to +4.0 mV over its 10 samples.
+     - duty, row duty_cycle_mismatch (30 samples); steady, pins_offset_mv
    * - R9
      - The core impedance row passes a core whose margin with the crystal's 1.5 pF and the pins is 3.
      - serious
