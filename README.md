@@ -31,7 +31,7 @@ gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time 
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | XIN, XOUT | analog | crystal pins |
 | IREF | analog input | 20 nA reference current sourced into the pin |
-| EN | input | enable, high to run. EN is also the only reset of the clock qualifier that follows, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C), and the 20 nA of the reference is sunk to VSS, not switched off. |
+| EN | input | enable, high to run. EN is also the only reset of the clock qualifier that follows, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C in the off bench of the results below, xo_reg extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2 |
 
 READY, from the clock qualifier xo_ctrl, is not built yet.
