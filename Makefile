@@ -92,3 +92,14 @@ clean:
 # once outside CI; writes doc/crossings.md, which is committed with its run named
 crossings: netlist layout $(VENV)/done
 	$(PYTHON) scripts/crossings.py 3
+
+# xo_ctrl: its logic bench in Icarus and its OpenROAD flow, which have no corners
+.PHONY: logic flow
+logic flow: netlist layout $(VENV)/done
+	signoff sim $(CONFIG) $@
+
+# the routed xo_ctrl for the datasheet, from the GDS of the last make flow
+FLOW_GDS := build/signoff/xo32k.sim.flow/spec/flow/tt/flow/results/sky130hd/xo_ctrl/base/6_final.gds
+.PHONY: xo_ctrl-png
+xo_ctrl-png:
+	$(PYTHON_EXE) scripts/xo_ctrl_png.py $(FLOW_GDS) doc/xo_ctrl_layout.png
