@@ -82,9 +82,10 @@ squarer-tb: build/xschem/xo_squarer.spice
 		".temp $$1" ".param supply=$$2" ".param common=$$3" > build/blocks/corner.spice
 	cd build/blocks && ngspice -b $(abspath benches/blocks/xo_squarer_tb.sp) | tee xo_squarer_tb.log | grep RESULT
 
-startup-model:
-	@echo "startup-model: the Verilog-A core does not exist yet, so there is nothing to run" >&2
-	@exit 1
+# the model bench at one corner; its envelope is kept for the datasheet's plot
+startup-model: netlist layout $(VENV)/done
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)/run
+	cp build/model/$(CORNER)/run/spec/model/$(CORNER)/envelope.csv build/model/$(CORNER)/envelope.csv
 
 clean:
 	rm -rf build
