@@ -34,6 +34,9 @@ REFERENCE_HZ = 1 / (2 * math.pi * math.sqrt(7866.7 / (1 / 3e-15 + 1 / (1.5e-12 +
 STAIRCASE = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 STOP_FROM, STOP_TIME = 0.5, 10.001e-3
 
+# run.sp's length and its last 50 cycles; a run that has not settled is taken again at LONG_RUN_S
+RUN_S, WINDOW_S, LONG_RUN_S = 0.8, 0.0015, 4.0
+
 
 def ngspice(deck, folder):
     """Run one deck in `folder` and return the figures that it printed."""
@@ -167,10 +170,14 @@ def characterise(folder, supply, iref_na, temp):
     return card, quality
 
 
-def run_model(folder, ipre):
+def run_model(folder, ipre, length=RUN_S):
     """The Verilog-A macro on the bench crystal: settled amplitude, frequency and envelope."""
     shutil.copy(osdi_path, folder / "xo32k_model.osdi")
-    (folder / "run.sp").write_text((DECKS / "run.sp").read_text().replace(".param ipre=1.544n", f".param ipre={ipre:.6g}"))
+    deck = (DECKS / "run.sp").read_text().replace(".param ipre=1.544n", f".param ipre={ipre:.6g}")
+    if length != RUN_S:
+        deck = deck.replace(f"tran 30.52u {RUN_S} 0", f"tran 30.52u {length} 0")
+        deck = deck.replace(f"time lt {RUN_S - WINDOW_S:.6g}", f"time lt {length - WINDOW_S:.6g}")
+    (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -182,6 +189,22 @@ def run_model(folder, ipre):
     frequency = referenced_frequency_hz(window["time"], window["pins"], window["reference"], REFERENCE_HZ)
     envelope = read_table(folder / "envelope.txt", "time", ["envelope"], min_points=1000)
     return amplitude, frequency, envelope
+
+
+def settled(envelope):
+    """True once the envelope has moved by less than 1% over its last 0.1 s."""
+    late = envelope["envelope"][envelope["time"] >= envelope["time"][-1] - 0.1]
+    return (late.max() - late.min()) < 0.01 * late.mean()
+
+
+def run_until_settled(folder, ipre):
+    # A core with little margin grows slowly, so its run is taken again, longer.
+    result = run_model(folder, ipre)
+    if not settled(result[2]):
+        result = run_model(folder, ipre, LONG_RUN_S)
+        if not settled(result[2]):
+            raise MeasureError(f"{folder}/run.sp: the envelope has not settled after {LONG_RUN_S} s")
+    return result
 
 
 if __name__ == "__main__":
@@ -216,7 +239,7 @@ if __name__ == "__main__":
     print(f"negres_with_crystal_error_pct = {100 * abs(model_crystal_kohm / crystal_kohm - 1):.6g}")
 
     # start-up from enable and the 1 mV kick, at the corner's supply
-    amplitude, frequency, envelope = run_model(folder, KICK_A)
+    amplitude, frequency, envelope = run_until_settled(folder, KICK_A)
     time, level = envelope["time"], envelope["envelope"]
     t90 = time_to_fraction(time, level, 0.9, final_window=0.05)
     print(f"t90_s = {t90:.6g}")
@@ -232,7 +255,7 @@ if __name__ == "__main__":
         if supply == corner_supply:
             frequencies[supply] = frequency
             continue
-        _, frequencies[supply], _ = run_model(run / f"vdd_{supply:.2f}", KICK_A)
+        _, frequencies[supply], _ = run_until_settled(run / f"vdd_{supply:.2f}", KICK_A)
     shift = 1e6 * (frequencies[SUPPLY_RANGE[0]] - frequencies[SUPPLY_RANGE[1]]) / 32768
     print(f"freq_low_supply_ppm = {1e6 * (frequencies[SUPPLY_RANGE[0]] / 32768 - 1):.6g}")
     print(f"freq_high_supply_ppm = {1e6 * (frequencies[SUPPLY_RANGE[1]] / 32768 - 1):.6g}")

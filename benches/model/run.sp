@@ -15,11 +15,13 @@ cm n1 mr 3f
 rm mr XOUT 70k
 c0 XIN XOUT 1.5p
 
-* reference crystal with ideal 12 pF loads on the same time steps, for the frequency
+* reference crystal with ideal 12 pF loads on the same time steps, for the frequency.
+* Its motional resistance is 1000 times low, so that it still rings after a long run,
+* which moves its frequency by far less than 1e-9.
 lref REFA refmid 7866.7
 ipre_ref refmid REFA pwl(0 0.463u 100n 0)
 cmref refmid refmr 3f
-rmref refmr REFB 70k
+rmref refmr REFB 70
 c0ref REFA REFB 1.5p
 cref_a REFA 0 12p
 cref_b REFB 0 12p
