@@ -49,3 +49,19 @@ The first layout of xo_core reached each Cc's top plate with a metal4 tab from a
 ## MIM and snake details in the first layout of xo_reg
 
 The first placement of the hold capacitor failed Magic's capm.11 and KLayout's capm.2b_a, because the hold track on metal3 ran 0.8 um from the capacitor's bottom plate where 1.34 and 1.2 um are needed to unrelated metal3. The capacitor now sits 1.65 um higher. Two generator details needed wiring by hand: the snake resistor's end contacts come without mcon and metal1, and two MIM units from one call (nx = 2) leave their plates apart, so the script joins the bottom plates in metal3 and brings both top plates down in metal4.
+
+## Model pair fitted with one slope factor
+
+The first fit of the model's pair used plain EKV, in which the source transconductance is exactly n times gm. Over a gate sweep of the extracted M1 it found n = 1.32, while the admittances at the operating point gave gms/gm = 1.21, because the kit's device steepens its gate slope in moderate inversion. The model's core impedance came out 19% high at tt. The fit now sweeps the source as well as the gate, with the tail half read with M1 off, and keeps the gate slope m apart from n, so gms is n gm at every bias. The pair's rms error in log current fell from 0.24 to 0.018, and the core impedance is within 1.6% at tt.
+
+## Model run at 27 C after a fit at 70 C
+
+The first model run at ff_70C gave 2849 kohm of core impedance against 2157 kohm on the extracted core, 32% high, while the same fitted elements in the Python admittance model gave 2211 kohm. The model's decks load only the model card, not the corner's header, so ngspice ran the Verilog-A pair at its default 27 C with a UT fitted at 70 C. The model card now carries the corner's temperature, and ff_70C agrees within 1.6%.
+
+## False operating points of the model
+
+The drain's pull, written as a plain 1 + lam Vds factor, let the model's operating point settle with both sources at 1.5e9 V, where the negative factor turned the reverse current round. Vds now passes through a soft knee at zero. With EN low at the start of a run the tail is off and nothing held the sources, so the operating point failed with a singular matrix. Each source now has 1 pS of junction leakage to VSS.
+
+## Frequency in steps of 82 ppm
+
+The model's first frequency figures came from meas statements over 40 cycles at the end of a 0.8 s run, and moved by 0, 25 and 82 ppm between runs that should have agreed. ngspice keeps a meas result to 7 digits, which is 100 ns at 0.8 s, or 82 ppm of 40 cycles. The run deck now writes the last 50 cycles at every time step, and the frequency is fitted through the crossings in Python against the reference crystal, as in the steady bench.
