@@ -92,3 +92,10 @@ clean:
 # once outside CI; writes doc/crossings.md, which is committed with its run named
 crossings: netlist layout $(VENV)/done
 	$(PYTHON) scripts/crossings.py 3
+
+# schematic pictures for the datasheet, drawn by xschem under a virtual display (xvfb-run, ImageMagick)
+.PHONY: schematic-png
+schematic-png: $(CELLS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: xschem/%.sch scripts/schematic_png.py
+	python3 scripts/schematic_png.py $*

@@ -4,17 +4,86 @@ K {}
 V {}
 S {}
 E {}
-T {xo_bias: reference mirror and enable} -40 -160 0 0 0.5 0.5 {}
-C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 -80 0 1 {name=p2 lab=VSS}
-C {devices/iopin.sym} 0 -60 0 1 {name=p3 lab=IREF}
-C {devices/iopin.sym} 0 -40 0 1 {name=p4 lab=EN}
-C {devices/iopin.sym} 0 -20 0 1 {name=p5 lab=en_b}
-C {devices/iopin.sym} 0 0 0 1 {name=p6 lab=pb}
-C {devices/iopin.sym} 0 20 0 1 {name=p7 lab=tail_ref}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1
+T {xo_bias: reference mirror and enable} 0 -420 0 0 0.5 0.5 {}
+T {static enable
+inverter} 60 -140 0 0 0.2 0.2 {}
+T {holds nb at VSS
+when disabled} 330 150 0 0 0.2 0.2 {}
+T {reference diode, unit of
+every nb sink (20 nA)} 470 150 0 0 0.2 0.2 {}
+T {two units in series
+give 10 nA} 730 40 0 0 0.2 0.2 {}
+T {series unit} 730 140 0 0 0.2 0.2 {}
+T {pmos unit diode, 10 nA} 640 -270 0 0 0.2 0.2 {}
+T {holds pb at VDD
+when disabled} 800 -270 0 0 0.2 0.2 {}
+T {10 nA base of the
+tail reference} 1130 -270 0 0 0.2 0.2 {}
+T {pulls the tail gate
+to VSS when disabled} 1130 150 0 0 0.2 0.2 {}
+N 180 -100 180 0 {}
+N 180 0 180 100 {}
+N 0 0 180 0 {}
+N 220 -70 220 0 {}
+N 220 0 220 70 {}
+N 220 0 300 0 {}
+N 220 -130 220 -300 {}
+N 220 130 220 300 {}
+N 320 -200 420 -200 {}
+N 420 -200 520 -200 {}
+N 520 -200 600 -200 {}
+N 420 70 420 -200 {}
+N 520 70 520 40 {}
+N 520 40 520 -200 {}
+N 480 100 480 40 {}
+N 480 40 520 40 {}
+N 420 130 420 300 {}
+N 520 130 520 300 {}
+N 600 -200 600 50 {}
+N 600 50 680 50 {}
+N 680 0 680 50 {}
+N 680 50 680 100 {}
+N 720 30 720 50 {}
+N 720 50 720 70 {}
+N 720 130 720 300 {}
+N 680 -200 680 -140 {}
+N 680 -140 720 -140 {}
+N 720 -170 720 -140 {}
+N 720 -140 720 -100 {}
+N 720 -100 720 -30 {}
+N 720 -100 880 -100 {}
+N 880 -100 980 -100 {}
+N 980 -100 1080 -100 {}
+N 1080 -100 1260 -100 {}
+N 880 -170 880 -100 {}
+N 720 -230 720 -300 {}
+N 880 -230 880 -300 {}
+N 1080 -200 1080 -100 {}
+N 1120 -170 1120 0 {}
+N 1120 0 1120 70 {}
+N 1120 0 1260 0 {}
+N 1120 -230 1120 -300 {}
+N 1120 130 1120 300 {}
+N 0 -300 220 -300 {}
+N 220 -300 720 -300 {}
+N 720 -300 880 -300 {}
+N 880 -300 1120 -300 {}
+N 0 300 220 300 {}
+N 220 300 420 300 {}
+N 420 300 520 300 {}
+N 520 300 720 300 {}
+N 720 300 1120 300 {}
+C {devices/iopin.sym} 0 -300 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 300 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} 320 -200 0 1 {name=p3 lab=IREF}
+C {devices/iopin.sym} 0 0 0 1 {name=p4 lab=EN}
+C {devices/iopin.sym} 300 0 0 0 {name=p5 lab=en_b}
+C {devices/iopin.sym} 1260 -100 0 0 {name=p6 lab=pb}
+C {devices/iopin.sym} 1260 0 0 0 {name=p7 lab=tail_ref}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -100 0 0 {name=M1
 W=0.42
 L=1
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,14 +95,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 30 0 1 {name=l_M1_d sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l_M1_g sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l_M1_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l_M1_b sig_type=std_logic lab=VDD}
-T {static enable inverter} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2
+C {sky130_fd_pr/nfet3_01v8.sym} 200 100 0 0 {name=M2
 W=0.42
 L=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,14 +110,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l_M2_d sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l_M2_g sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 740 30 0 1 {name=l_M2_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l_M2_b sig_type=std_logic lab=VSS}
-T {static enable inverter} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=M3
+C {sky130_fd_pr/nfet3_01v8.sym} 500 100 0 0 {name=M3
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,14 +125,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -30 0 1 {name=l_M3_d sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l_M3_g sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1160 30 0 1 {name=l_M3_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 0 0 1 {name=l_M3_b sig_type=std_logic lab=VSS}
-T {reference diode, unit of every nb sink (20 nA)} 1200 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=M4
+C {sky130_fd_pr/nfet3_01v8.sym} 400 100 0 0 {name=M4
 W=0.42
 L=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,14 +140,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l_M4_d sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l_M4_g sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l_M4_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l_M4_b sig_type=std_logic lab=VSS}
-T {holds nb at VSS when disabled} 1620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M5
+C {sky130_fd_pr/nfet3_01v8.sym} 700 0 0 0 {name=M5
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,14 +155,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 170 0 1 {name=l_M5_d sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l_M5_g sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l_M5_s sig_type=std_logic lab=m5s}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l_M5_b sig_type=std_logic lab=VSS}
-T {two units in series give 10 nA} 360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M6
+C {sky130_fd_pr/nfet3_01v8.sym} 700 100 0 0 {name=M6
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,14 +170,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 170 0 1 {name=l_M6_d sig_type=std_logic lab=m5s}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l_M6_g sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 740 230 0 1 {name=l_M6_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l_M6_b sig_type=std_logic lab=VSS}
-T {series unit} 780 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 200 0 0 {name=M7
+C {sky130_fd_pr/pfet3_01v8.sym} 700 -200 0 0 {name=M7
 W=1
 L=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,14 +185,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 230 0 1 {name=l_M7_d sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l_M7_g sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1160 170 0 1 {name=l_M7_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1160 200 0 1 {name=l_M7_b sig_type=std_logic lab=VDD}
-T {pmos unit diode, 10 nA} 1200 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 200 0 0 {name=M8
+C {sky130_fd_pr/pfet3_01v8.sym} 900 -200 0 1 {name=M8
 W=0.42
 L=1
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,14 +200,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l_M8_d sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1540 200 0 0 {name=l_M8_g sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1580 170 0 1 {name=l_M8_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 200 0 1 {name=l_M8_b sig_type=std_logic lab=VDD}
-T {holds pb at VDD when disabled} 1620 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M9
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -200 0 0 {name=M9
 W=1
 L=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,14 +215,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 430 0 1 {name=l_M9_d sig_type=std_logic lab=tail_ref}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l_M9_g sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l_M9_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l_M9_b sig_type=std_logic lab=VDD}
-T {10 nA base of the tail reference} 360 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M10
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 100 0 0 {name=M10
 W=0.42
 L=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,8 +230,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 370 0 1 {name=l_M10_d sig_type=std_logic lab=tail_ref}
-C {devices/lab_pin.sym} 700 400 0 0 {name=l_M10_g sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 740 430 0 1 {name=l_M10_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 400 0 1 {name=l_M10_b sig_type=std_logic lab=VSS}
-T {pulls the tail gate to VSS when disabled} 780 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l1 sig_type=std_logic lab=en_b}
+C {devices/lab_wire.sym} 720 50 0 0 {name=l2 sig_type=std_logic lab=m5s}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l3 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l4 sig_type=std_logic lab=en_b}

@@ -4,19 +4,171 @@ K {}
 V {}
 S {}
 E {}
-T {xo_reg: amplitude regulator} -40 -160 0 0 0.5 0.5 {}
-C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 -80 0 1 {name=p2 lab=VSS}
-C {devices/iopin.sym} 0 -60 0 1 {name=p3 lab=XIN}
-C {devices/iopin.sym} 0 -40 0 1 {name=p4 lab=XOUT}
-C {devices/iopin.sym} 0 -20 0 1 {name=p5 lab=cm}
-C {devices/iopin.sym} 0 0 0 1 {name=p6 lab=tail_ref}
-C {devices/iopin.sym} 0 20 0 1 {name=p7 lab=nb}
-C {devices/iopin.sym} 0 40 0 1 {name=p8 lab=pb}
-C {devices/iopin.sym} 0 60 0 1 {name=p9 lab=en_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1
+T {xo_reg: amplitude regulator} 0 -560 0 0 0.5 0.5 {}
+T {opens the followers' drains when disabled;
+the floating pins drove them into the clamp} 400 -350 0 0 0.2 0.2 {}
+T {detector follower, low Vt
+for headroom at ss} 100 -80 0 0 0.2 0.2 {}
+T {detector follower} 530 -65 0 0 0.2 0.2 {}
+T {2 pF hold, ripple well inside
+the comparator range} 695 80 0 0 0.2 0.2 {}
+T {holds the hold node low when
+disabled, so a re-enable
+starts at full boost} 695 140 0 0 0.2 0.2 {}
+T {5 nA discharge, four
+units in series} 370 40 0 0 0.2 0.2 {}
+T {sink unit} 420 150 0 0 0.2 0.2 {}
+T {sink unit} 420 250 0 0 0.2 0.2 {}
+T {sink unit} 420 350 0 0 0.2 0.2 {}
+T {zero-amplitude level,
+matched to M1} 880 -80 0 0 0.2 0.2 {}
+T {matched to M2} 1270 -65 0 0 0.2 0.2 {}
+T {5 nA, matched to
+the detector sink} 1060 40 0 0 0.2 0.2 {}
+T {sink unit} 1110 150 0 0 0.2 0.2 {}
+T {sink unit} 1110 250 0 0 0.2 0.2 {}
+T {sink unit} 1110 350 0 0 0.2 0.2 {}
+T {10 nA through the offset resistor} 1470 -420 0 0 0.2 0.2 {}
+T {offset resistor,
+sets the amplitude
+target} 1475 -95 0 0 0.2 0.2 {}
+T {takes the offset
+current, two units
+in series} 1540 40 0 0 0.2 0.2 {}
+T {sink unit} 1540 150 0 0 0.2 0.2 {}
+T {comparator, carries the
+boost below the target} 1560 -30 0 0 0.2 0.2 {}
+T {comparator, low Vt
+for headroom at ss} 1960 -60 0 0 0.2 0.2 {}
+T {10 nA comparator tail,
+two units in series} 1870 60 0 0 0.2 0.2 {}
+T {sink unit} 1870 170 0 0 0.2 0.2 {}
+T {boost mirror diode} 1600 -360 0 0 0.2 0.2 {}
+T {up to 10 nA more into
+the tail reference} 1930 -360 0 0 0.2 0.2 {}
+N 0 -320 280 -320 {}
+N 320 -350 320 -440 {}
+N 320 -290 320 -200 {}
+N 320 -200 320 -130 {}
+N 320 -200 520 -200 {}
+N 520 -200 700 -200 {}
+N 700 -200 1080 -200 {}
+N 1080 -200 1260 -200 {}
+N 520 -130 520 -200 {}
+N 0 -100 280 -100 {}
+N 0 -160 440 -160 {}
+N 440 -160 440 -100 {}
+N 440 -100 480 -100 {}
+N 320 -70 320 -20 {}
+N 320 -20 520 -20 {}
+N 520 -20 680 -20 {}
+N 680 -20 780 -20 {}
+N 780 -20 880 -20 {}
+N 520 -70 520 -20 {}
+N 520 90 520 110 {}
+N 520 110 520 130 {}
+N 520 190 520 210 {}
+N 520 210 520 230 {}
+N 520 290 520 310 {}
+N 520 310 520 330 {}
+N 520 390 520 560 {}
+N 480 60 480 160 {}
+N 480 160 480 220 {}
+N 480 220 480 260 {}
+N 480 260 480 360 {}
+N 520 -20 520 30 {}
+N 0 220 480 220 {}
+N 680 -20 680 10 {}
+N 680 70 680 560 {}
+N 880 -20 880 10 {}
+N 880 70 880 560 {}
+N 1080 -130 1080 -200 {}
+N 1260 -130 1260 -200 {}
+N 980 -100 1010 -100 {}
+N 1010 -100 1040 -100 {}
+N 1010 -100 1010 -160 {}
+N 1010 -160 1180 -160 {}
+N 1180 -160 1180 -100 {}
+N 1180 -100 1220 -100 {}
+N 1080 -70 1080 -30 {}
+N 1080 -30 1260 -30 {}
+N 1260 -30 1380 -30 {}
+N 1380 -30 1460 -30 {}
+N 1260 -70 1260 -30 {}
+N 1260 90 1260 110 {}
+N 1260 110 1260 130 {}
+N 1260 190 1260 210 {}
+N 1260 210 1260 230 {}
+N 1260 290 1260 310 {}
+N 1260 310 1260 330 {}
+N 1260 390 1260 560 {}
+N 1220 60 1220 160 {}
+N 1220 160 1220 260 {}
+N 1220 260 1220 360 {}
+N 1220 60 1190 60 {}
+N 1260 -30 1260 30 {}
+N 1340 -320 1420 -320 {}
+N 1460 -350 1460 -440 {}
+N 1460 -290 1460 -190 {}
+N 1460 -190 1460 -160 {}
+N 1460 -100 1460 -30 {}
+N 1460 90 1460 110 {}
+N 1460 110 1460 130 {}
+N 1460 190 1460 560 {}
+N 1420 60 1420 160 {}
+N 1420 60 1390 60 {}
+N 1460 -30 1460 30 {}
+N 1460 -190 1560 -190 {}
+N 1560 -190 1640 -190 {}
+N 1640 -190 1640 -80 {}
+N 1640 -80 1660 -80 {}
+N 1880 -110 1880 -140 {}
+N 1700 -50 1700 0 {}
+N 1700 0 1780 0 {}
+N 1780 0 1830 0 {}
+N 1830 0 1880 0 {}
+N 1880 0 1880 -50 {}
+N 1780 110 1780 130 {}
+N 1780 130 1780 150 {}
+N 1780 210 1780 560 {}
+N 1740 80 1740 180 {}
+N 1740 80 1720 80 {}
+N 1780 0 1780 50 {}
+N 1740 -280 1800 -280 {}
+N 1800 -280 1880 -280 {}
+N 1800 -280 1800 -200 {}
+N 1800 -200 1700 -200 {}
+N 1700 -250 1700 -200 {}
+N 1700 -200 1700 -140 {}
+N 1700 -140 1700 -110 {}
+N 1700 -310 1700 -440 {}
+N 1920 -310 1920 -440 {}
+N 1920 -250 1920 -230 {}
+N 1920 -230 2060 -230 {}
+N 0 -440 320 -440 {}
+N 320 -440 1460 -440 {}
+N 1460 -440 1700 -440 {}
+N 1700 -440 1920 -440 {}
+N 0 560 320 560 {}
+N 320 560 520 560 {}
+N 520 560 680 560 {}
+N 680 560 880 560 {}
+N 880 560 1260 560 {}
+N 1260 560 1460 560 {}
+N 1460 560 1780 560 {}
+C {devices/iopin.sym} 0 -440 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 560 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} 0 -100 0 1 {name=p3 lab=XIN}
+C {devices/iopin.sym} 0 -160 0 1 {name=p4 lab=XOUT}
+C {devices/iopin.sym} 980 -100 0 1 {name=p5 lab=cm}
+C {devices/iopin.sym} 2060 -230 0 0 {name=p6 lab=tail_ref}
+C {devices/iopin.sym} 0 220 0 1 {name=p7 lab=nb}
+C {devices/iopin.sym} 1340 -320 0 1 {name=p8 lab=pb}
+C {devices/iopin.sym} 0 -320 0 1 {name=p9 lab=en_b}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 -100 0 0 {name=M1
 W=1
 L=4
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,14 +180,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l_M1_d sig_type=std_logic lab=det_vdd}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l_M1_g sig_type=std_logic lab=XIN}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l_M1_s sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l_M1_b sig_type=std_logic lab=VSS}
-T {detector follower, low Vt for headroom at ss} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M2
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 500 -100 0 0 {name=M2
 W=1
 L=4
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,18 +195,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l_M2_d sig_type=std_logic lab=det_vdd}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l_M2_g sig_type=std_logic lab=XOUT}
-C {devices/lab_pin.sym} 740 30 0 1 {name=l_M2_s sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l_M2_b sig_type=std_logic lab=VSS}
-T {detector follower} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -30 0 1 {name=l_C1_top sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1140 30 0 1 {name=l_C1_bot sig_type=std_logic lab=VSS}
-T {2 pF hold, ripple well inside the comparator range} 1200 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=M3
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 40 0 0 {name=C1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 60 0 0 {name=M3
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,14 +211,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l_M3_d sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l_M3_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l_M3_s sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l_M3_b sig_type=std_logic lab=VSS}
-T {5 nA discharge, four units in series} 1620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M4
+C {sky130_fd_pr/nfet3_01v8.sym} 500 160 0 0 {name=M4
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,14 +226,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 170 0 1 {name=l_M4_d sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l_M4_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l_M4_s sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l_M4_b sig_type=std_logic lab=VSS}
-T {sink unit} 360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M5
+C {sky130_fd_pr/nfet3_01v8.sym} 500 260 0 0 {name=M5
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,14 +241,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 170 0 1 {name=l_M5_d sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l_M5_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 740 230 0 1 {name=l_M5_s sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l_M5_b sig_type=std_logic lab=VSS}
-T {sink unit} 780 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=M6
+C {sky130_fd_pr/nfet3_01v8.sym} 500 360 0 0 {name=M6
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -127,14 +256,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 170 0 1 {name=l_M6_d sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l_M6_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1160 230 0 1 {name=l_M6_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 200 0 1 {name=l_M6_b sig_type=std_logic lab=VSS}
-T {sink unit} 1200 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=M7
+C {sky130_fd_pr/nfet3_01v8.sym} 900 40 0 1 {name=M7
 W=0.42
 L=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,14 +271,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 170 0 1 {name=l_M7_d sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1540 200 0 0 {name=l_M7_g sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l_M7_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 200 0 1 {name=l_M7_b sig_type=std_logic lab=VSS}
-T {holds the hold node low when disabled, so a re-enable starts at full boost} 1620 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M8
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1060 -100 0 0 {name=M8
 W=1
 L=4
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -165,14 +286,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 370 0 1 {name=l_M8_d sig_type=std_logic lab=det_vdd}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l_M8_g sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l_M8_s sig_type=std_logic lab=ref0}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l_M8_b sig_type=std_logic lab=VSS}
-T {zero-amplitude level, matched to M1} 360 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 400 0 0 {name=M9
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1240 -100 0 0 {name=M9
 W=1
 L=4
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,14 +301,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 370 0 1 {name=l_M9_d sig_type=std_logic lab=det_vdd}
-C {devices/lab_pin.sym} 700 400 0 0 {name=l_M9_g sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 740 430 0 1 {name=l_M9_s sig_type=std_logic lab=ref0}
-C {devices/lab_pin.sym} 740 400 0 1 {name=l_M9_b sig_type=std_logic lab=VSS}
-T {matched to M2} 780 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=M10
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 60 0 0 {name=M10
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -203,14 +316,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 370 0 1 {name=l_M10_d sig_type=std_logic lab=ref0}
-C {devices/lab_pin.sym} 1120 400 0 0 {name=l_M10_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1160 430 0 1 {name=l_M10_s sig_type=std_logic lab=r1}
-C {devices/lab_pin.sym} 1160 400 0 1 {name=l_M10_b sig_type=std_logic lab=VSS}
-T {5 nA, matched to the detector sink} 1200 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=M11
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 160 0 0 {name=M11
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -222,14 +331,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 370 0 1 {name=l_M11_d sig_type=std_logic lab=r1}
-C {devices/lab_pin.sym} 1540 400 0 0 {name=l_M11_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1580 430 0 1 {name=l_M11_s sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 1580 400 0 1 {name=l_M11_b sig_type=std_logic lab=VSS}
-T {sink unit} 1620 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M12
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 260 0 0 {name=M12
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,14 +346,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 570 0 1 {name=l_M12_d sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l_M12_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 320 630 0 1 {name=l_M12_s sig_type=std_logic lab=r3}
-C {devices/lab_pin.sym} 320 600 0 1 {name=l_M12_b sig_type=std_logic lab=VSS}
-T {sink unit} 360 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M13
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 360 0 0 {name=M13
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,14 +361,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 570 0 1 {name=l_M13_d sig_type=std_logic lab=r3}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l_M13_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l_M13_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 600 0 1 {name=l_M13_b sig_type=std_logic lab=VSS}
-T {sink unit} 780 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 600 0 0 {name=M14
+C {sky130_fd_pr/pfet3_01v8.sym} 1440 -320 0 0 {name=M14
 W=1
 L=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,23 +376,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 630 0 1 {name=l_M14_d sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l_M14_g sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1160 570 0 1 {name=l_M14_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1160 600 0 1 {name=l_M14_b sig_type=std_logic lab=VDD}
-T {10 nA through the offset resistor} 1200 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1560 600 0 0 {name=R1
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1460 -130 0 0 {name=R1
 L=1736
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1560 570 0 1 {name=l_R1_p sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 1560 630 0 1 {name=l_R1_m sig_type=std_logic lab=ref0}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l_R1_b sig_type=std_logic lab=VSS}
-T {offset resistor, sets the amplitude target} 1620 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M15
+C {sky130_fd_pr/nfet3_01v8.sym} 1440 60 0 0 {name=M15
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -307,14 +396,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 770 0 1 {name=l_M15_d sig_type=std_logic lab=ref0}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l_M15_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l_M15_s sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 320 800 0 1 {name=l_M15_b sig_type=std_logic lab=VSS}
-T {takes the offset current, two units in series} 360 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=M16
+C {sky130_fd_pr/nfet3_01v8.sym} 1440 160 0 0 {name=M16
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -326,14 +411,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 770 0 1 {name=l_M16_d sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 700 800 0 0 {name=l_M16_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 740 830 0 1 {name=l_M16_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 800 0 1 {name=l_M16_b sig_type=std_logic lab=VSS}
-T {sink unit} 780 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 800 0 0 {name=M17
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1900 -80 0 1 {name=M17
 W=2
 L=2
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -345,14 +426,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 770 0 1 {name=l_M17_d sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 800 0 0 {name=l_M17_g sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1160 830 0 1 {name=l_M17_s sig_type=std_logic lab=ct}
-C {devices/lab_pin.sym} 1160 800 0 1 {name=l_M17_b sig_type=std_logic lab=VSS}
-T {comparator, low Vt for headroom at ss} 1200 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 800 0 0 {name=M18
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1680 -80 0 0 {name=M18
 W=2
 L=2
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,14 +441,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 770 0 1 {name=l_M18_d sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 1540 800 0 0 {name=l_M18_g sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 1580 830 0 1 {name=l_M18_s sig_type=std_logic lab=ct}
-C {devices/lab_pin.sym} 1580 800 0 1 {name=l_M18_b sig_type=std_logic lab=VSS}
-T {comparator, carries the boost below the target} 1620 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M19
+C {sky130_fd_pr/nfet3_01v8.sym} 1760 80 0 0 {name=M19
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,14 +456,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 970 0 1 {name=l_M19_d sig_type=std_logic lab=ct}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l_M19_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l_M19_s sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l_M19_b sig_type=std_logic lab=VSS}
-T {10 nA comparator tail, two units in series} 360 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=M20
+C {sky130_fd_pr/nfet3_01v8.sym} 1760 180 0 0 {name=M20
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,14 +471,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 970 0 1 {name=l_M20_d sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 700 1000 0 0 {name=l_M20_g sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 740 1030 0 1 {name=l_M20_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 1000 0 1 {name=l_M20_b sig_type=std_logic lab=VSS}
-T {sink unit} 780 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1000 0 0 {name=M21
+C {sky130_fd_pr/pfet3_01v8.sym} 1720 -280 0 1 {name=M21
 W=1
 L=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,14 +486,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1030 0 1 {name=l_M21_d sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 1120 1000 0 0 {name=l_M21_g sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 1160 970 0 1 {name=l_M21_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1160 1000 0 1 {name=l_M21_b sig_type=std_logic lab=VDD}
-T {boost mirror diode} 1200 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1000 0 0 {name=M22
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 -280 0 0 {name=M22
 W=1
 L=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,14 +501,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1030 0 1 {name=l_M22_d sig_type=std_logic lab=tail_ref}
-C {devices/lab_pin.sym} 1540 1000 0 0 {name=l_M22_g sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 1580 970 0 1 {name=l_M22_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 1000 0 1 {name=l_M22_b sig_type=std_logic lab=VDD}
-T {up to 10 nA more into the tail reference} 1620 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M23
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -320 0 0 {name=M23
 W=1
 L=0.5
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -459,8 +516,24 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l_M23_d sig_type=std_logic lab=det_vdd}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l_M23_g sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l_M23_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l_M23_b sig_type=std_logic lab=VDD}
-T {opens the followers' drains when disabled; the floating pins drove them into the clamp} 360 1240 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 700 -200 0 0 {name=l1 sig_type=std_logic lab=det_vdd}
+C {devices/lab_wire.sym} 780 -20 0 0 {name=l2 sig_type=std_logic lab=hold}
+C {devices/lab_wire.sym} 520 110 0 0 {name=l3 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 520 210 0 0 {name=l4 sig_type=std_logic lab=d2}
+C {devices/lab_wire.sym} 520 310 0 0 {name=l5 sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 920 40 0 1 {name=l6 sig_type=std_logic lab=en_b}
+C {devices/lab_wire.sym} 1380 -30 0 0 {name=l7 sig_type=std_logic lab=ref0}
+C {devices/lab_wire.sym} 1260 110 0 0 {name=l8 sig_type=std_logic lab=r1}
+C {devices/lab_wire.sym} 1260 210 0 0 {name=l9 sig_type=std_logic lab=r2}
+C {devices/lab_wire.sym} 1260 310 0 0 {name=l10 sig_type=std_logic lab=r3}
+C {devices/lab_pin.sym} 1190 60 0 0 {name=l11 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1440 -130 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1560 -190 0 0 {name=l13 sig_type=std_logic lab=ref}
+C {devices/lab_wire.sym} 1460 110 0 0 {name=l14 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 1390 60 0 0 {name=l15 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1920 -80 0 1 {name=l16 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1880 -140 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 1830 0 0 0 {name=l18 sig_type=std_logic lab=ct}
+C {devices/lab_wire.sym} 1780 130 0 0 {name=l19 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 1720 80 0 0 {name=l20 sig_type=std_logic lab=nb}
+C {devices/lab_wire.sym} 1700 -140 0 0 {name=l21 sig_type=std_logic lab=boost}

@@ -4,17 +4,219 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -480 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 -460 0 0 {name=p3 lab=XIN}
-C {devices/ipin.sym} -300 -440 0 0 {name=p4 lab=XOUT}
-C {devices/ipin.sym} -300 -420 0 0 {name=p5 lab=nb}
-C {devices/ipin.sym} -300 -400 0 0 {name=p6 lab=pb}
-C {devices/ipin.sym} -300 -380 0 0 {name=p7 lab=en_b}
-C {devices/opin.sym} -300 -360 0 0 {name=p8 lab=CLK}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {xo_squarer: pin comparator and clock driver} 0 -680 0 0 0.5 0.5 {}
+T {Comparator with cross-coupled loads} 180 -570 0 0 0.3 0.3 {}
+T {weak inversion, 2 um2: 3.4 mV sigma alone,
+about 8.3 mV with loads and latch;
+2 to 4 fF on the pin} 60 130 0 0 0.2 0.2 {}
+T {matches M1} 890 160 0 0 0.2 0.2 {}
+T {diode load, two 1 um fingers,
+2 um2 for offset} 100 -270 0 0 0.2 0.2 {}
+T {three fingers of
+M4: trips at n UT
+ln 1.5 (13 mV)
+each way} 370 -340 0 0 0.2 0.2 {}
+T {matches M5} 690 -280 0 0 0.2 0.2 {}
+T {matches M3} 850 -280 0 0 0.2 0.2 {}
+T {one bias unit: 20 nA tail} 590 370 0 0 0.2 0.2 {}
+T {half of M4 into M9,
+same as M7} 1050 -280 0 0 0.2 0.2 {}
+T {half of M3: 10 nA pulls
+compare up, light on
+the latch} 1210 -150 0 0 0.2 0.2 {}
+T {mirror diode} 1050 250 0 0 0.2 0.2 {}
+T {copies M9: 10 nA pulls
+compare down, same as M7} 1150 250 0 0 0.2 0.2 {}
+T {holds compare
+low when off} 1450 250 0 0 0.2 0.2 {}
+T {Starved inverter, bypassed once it switches} 1560 -570 0 0 0.3 0.3 {}
+T {two bias units: 20 nA,
+same as M18} 1560 -390 0 0 0.2 0.2 {}
+T {bypasses M13
+once sharp rises} 1950 -360 0 0 0.2 0.2 {}
+T {minimum size, fast
+once bypassed} 1800 -25 0 0 0.2 0.2 {}
+T {minimum size, fast
+once bypassed} 1800 90 0 0 0.2 0.2 {}
+T {one bias unit: 20 nA} 1560 345 0 0 0.2 0.2 {}
+T {bypasses M18
+once sharp falls} 1950 330 0 0 0.2 0.2 {}
+T {Kick inverters} 2140 -570 0 0 0.3 0.3 {}
+T {one bias unit: 10 nA
+caps the crowbar} 2280 -430 0 0 0.2 0.2 {}
+T {switch for M21} 2280 -280 0 0 0.2 0.2 {}
+T {trips at 0.37 (ff_70C) to
+0.60 V (ss_0C) against M21} 2205 -40 0 0 0.2 0.2 {}
+T {turns on M14 when off,
+so sharp stays high} 2488 -110 0 0 0.2 0.2 {}
+T {trips at VDD - 0.24 (ff_70C) to
+VDD - 0.64 V (ss_0C) against M25} 2670 -150 0 0 0.2 0.2 {}
+T {switch for M25} 2670 135 0 0 0.2 0.2 {}
+T {one bias unit: 20 nA
+caps the crowbar} 2670 280 0 0 0.2 0.2 {}
+T {keeps M17 off
+when off} 2835 100 0 0 0.2 0.2 {}
+T {Buffer drive} 2960 -570 0 0 0.3 0.3 {}
+T {trips near 0.8 V,
+inside the two kicks} 3030 -140 0 0 0.2 0.2 {}
+T {minimum size} 3030 100 0 0 0.2 0.2 {}
+T {hd buffer drives
+the clock load} 3090 30 0 0 0.2 0.2 {}
+N 320 -230 320 -500 {}
+N 480 -230 480 -500 {}
+N 680 -230 680 -500 {}
+N 840 -230 840 -500 {}
+N 360 -200 360 -140 {}
+N 360 -140 320 -140 {}
+N 320 -140 360 -140 {}
+N 360 -140 480 -140 {}
+N 480 -140 600 -140 {}
+N 480 -170 480 -140 {}
+N 640 -200 600 -200 {}
+N 600 -200 600 -140 {}
+N 520 -200 560 -200 {}
+N 560 -200 560 -120 {}
+N 560 -120 680 -120 {}
+N 680 -120 800 -120 {}
+N 800 -120 840 -120 {}
+N 680 -170 680 -120 {}
+N 800 -200 800 -120 {}
+N 320 -170 320 -140 {}
+N 320 -140 320 60 {}
+N 320 60 320 170 {}
+N 840 -170 840 -120 {}
+N 840 -120 840 60 {}
+N 840 60 840 100 {}
+N 840 100 840 170 {}
+N 0 200 280 200 {}
+N 0 400 920 400 {}
+N 920 400 920 200 {}
+N 920 200 880 200 {}
+N 320 230 320 260 {}
+N 320 260 580 260 {}
+N 580 260 700 260 {}
+N 700 260 840 260 {}
+N 840 260 840 230 {}
+N 580 260 580 300 {}
+N 0 330 540 330 {}
+N 580 360 580 460 {}
+N 1040 -230 1040 -500 {}
+N 1200 -230 1200 -500 {}
+N 1040 230 1040 460 {}
+N 1200 230 1200 460 {}
+N 1440 230 1440 460 {}
+N 840 100 960 100 {}
+N 960 100 960 -200 {}
+N 960 -200 1000 -200 {}
+N 1040 -170 1040 60 {}
+N 1040 60 1040 140 {}
+N 1040 140 1040 170 {}
+N 1000 200 1000 140 {}
+N 1000 140 1040 140 {}
+N 1040 140 1120 140 {}
+N 1120 140 1120 200 {}
+N 1120 200 1160 200 {}
+N 1200 -170 1200 60 {}
+N 1200 60 1200 170 {}
+N 1200 60 1300 60 {}
+N 1300 60 1420 60 {}
+N 1420 60 1440 60 {}
+N 1440 60 1440 170 {}
+N 1320 200 1400 200 {}
+N 1720 -330 1720 -500 {}
+N 1900 -330 1900 -500 {}
+N 1720 330 1720 460 {}
+N 1900 330 1900 460 {}
+N 1600 -300 1680 -300 {}
+N 1720 -270 1720 -200 {}
+N 1720 -200 1720 -100 {}
+N 1720 -100 1720 -30 {}
+N 1900 -270 1900 -200 {}
+N 1900 -200 1720 -200 {}
+N 1680 0 1680 60 {}
+N 1680 60 1680 100 {}
+N 1420 60 1440 60 {}
+N 1440 60 1680 60 {}
+N 1720 30 1720 50 {}
+N 1720 50 1720 70 {}
+N 1720 130 1720 190 {}
+N 1720 190 1720 240 {}
+N 1720 240 1720 270 {}
+N 1900 270 1900 240 {}
+N 1900 240 1720 240 {}
+N 2200 -430 2200 -500 {}
+N 2200 -50 2200 460 {}
+N 2420 -50 2420 460 {}
+N 2200 -370 2200 -330 {}
+N 2200 -330 2200 -290 {}
+N 2160 -260 2160 -170 {}
+N 2160 -170 2160 -80 {}
+N 2200 -230 2200 -170 {}
+N 2200 -170 2200 -110 {}
+N 2200 -170 2320 -170 {}
+N 2320 -170 2420 -170 {}
+N 2420 -170 2420 -110 {}
+N 1720 50 1980 50 {}
+N 1980 50 2100 50 {}
+N 2100 50 2100 -170 {}
+N 2100 -170 2160 -170 {}
+N 2100 50 2620 50 {}
+N 2660 -90 2660 -500 {}
+N 2660 270 2660 460 {}
+N 2820 90 2820 460 {}
+N 2620 -60 2620 50 {}
+N 2620 50 2620 100 {}
+N 2660 -30 2660 20 {}
+N 2660 20 2660 70 {}
+N 2660 20 2760 20 {}
+N 2760 20 2820 20 {}
+N 2820 20 2820 30 {}
+N 2660 130 2660 170 {}
+N 2660 170 2660 210 {}
+N 3020 -90 3020 -500 {}
+N 3020 90 3020 460 {}
+N 2980 -60 2980 0 {}
+N 2980 0 2980 60 {}
+N 2980 0 2950 0 {}
+N 3020 -30 3020 0 {}
+N 3020 0 3020 30 {}
+N 3020 0 3055 0 {}
+N 3055 0 3080 0 {}
+N 3160 0 3240 0 {}
+N 0 -500 320 -500 {}
+N 320 -500 480 -500 {}
+N 480 -500 680 -500 {}
+N 680 -500 840 -500 {}
+N 840 -500 1040 -500 {}
+N 1040 -500 1200 -500 {}
+N 1200 -500 1720 -500 {}
+N 1720 -500 1900 -500 {}
+N 1900 -500 2200 -500 {}
+N 2200 -500 2660 -500 {}
+N 2660 -500 3020 -500 {}
+N 0 460 580 460 {}
+N 580 460 1040 460 {}
+N 1040 460 1200 460 {}
+N 1200 460 1440 460 {}
+N 1440 460 1720 460 {}
+N 1720 460 1900 460 {}
+N 1900 460 2200 460 {}
+N 2200 460 2420 460 {}
+N 2420 460 2660 460 {}
+N 2660 460 2820 460 {}
+N 2820 460 3020 460 {}
+C {devices/iopin.sym} 0 -500 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 460 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 200 0 0 {name=p3 lab=XIN}
+C {devices/ipin.sym} 0 400 0 0 {name=p4 lab=XOUT}
+C {devices/ipin.sym} 0 330 0 0 {name=p5 lab=nb}
+C {devices/ipin.sym} 1600 -300 0 0 {name=p6 lab=pb}
+C {devices/ipin.sym} 1320 200 0 0 {name=p7 lab=en_b}
+C {devices/opin.sym} 3240 0 0 0 {name=p8 lab=CLK}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 200 0 0 {name=M1
 W=2
 L=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,14 +228,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=XIN}
-T {weak inversion, 2 um2: 3.4 mV sigma alone, about 8.3 mV with loads and latch; 2 to 4 fF on the pin} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2
+C {devices/lab_wire.sym} 320 60 0 0 {name=l1 sig_type=std_logic lab=left}
+C {devices/lab_wire.sym} 840 60 0 0 {name=l2 sig_type=std_logic lab=right}
+C {devices/lab_wire.sym} 700 260 0 0 {name=l3 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 1040 60 0 0 {name=l4 sig_type=std_logic lab=mirror}
+C {sky130_fd_pr/nfet3_01v8.sym} 860 200 0 1 {name=M2
 W=2
 L=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,14 +247,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l6 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l8 sig_type=std_logic lab=XOUT}
-T {matches M1} 360 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=M3
+C {devices/lab_pin.sym} 1160 -200 0 0 {name=l5 sig_type=std_logic lab=left}
+C {devices/lab_wire.sym} 1300 60 0 0 {name=l6 sig_type=std_logic lab=compare}
+C {devices/lab_wire.sym} 1720 -100 0 0 {name=l7 sig_type=std_logic lab=starve_p}
+C {devices/lab_pin.sym} 1940 -300 0 1 {name=l8 sig_type=std_logic lab=kick_up}
+C {sky130_fd_pr/pfet3_01v8.sym} 340 -200 0 1 {name=M3
 W=2
 L=1
+body=VDD
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,14 +266,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -190 0 1 {name=l10 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -220 0 0 {name=l12 sig_type=std_logic lab=left}
-T {diode load, two 1 um fingers, 2 um2 for offset} -60 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -220 0 0 {name=M4
+C {devices/lab_wire.sym} 1720 190 0 0 {name=l9 sig_type=std_logic lab=starve_n}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l10 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1940 300 0 1 {name=l11 sig_type=std_logic lab=kick_down}
+C {devices/lab_pin.sym} 2160 -400 0 0 {name=l12 sig_type=std_logic lab=pb}
+C {sky130_fd_pr/pfet3_01v8.sym} 820 -200 0 0 {name=M4
 W=2
 L=1
+body=VDD
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,14 +285,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -250 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 -190 0 1 {name=l14 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 440 -220 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 -220 0 0 {name=l16 sig_type=std_logic lab=right}
-T {matches M3} 360 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -220 0 0 {name=M5
+C {devices/lab_wire.sym} 2200 -330 0 0 {name=l13 sig_type=std_logic lab=kick_up_source}
+C {devices/lab_wire.sym} 2320 -170 0 0 {name=l14 sig_type=std_logic lab=kick_up}
+C {devices/lab_pin.sym} 2460 -80 0 1 {name=l15 sig_type=std_logic lab=en_b}
+C {devices/lab_wire.sym} 1980 50 0 0 {name=l16 sig_type=std_logic lab=sharp}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 -200 0 1 {name=M5
 W=3
 L=1
+body=VDD
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,14 +304,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -250 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 -190 0 1 {name=l18 sig_type=std_logic lab=left}
-C {devices/lab_pin.sym} 860 -220 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 -220 0 0 {name=l20 sig_type=std_logic lab=right}
-T {three fingers of M4: trips at n UT ln 1.5 (13 mV) each way} 780 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -220 0 0 {name=M6
+C {devices/lab_wire.sym} 2760 20 0 0 {name=l17 sig_type=std_logic lab=kick_down}
+C {devices/lab_wire.sym} 2660 170 0 0 {name=l18 sig_type=std_logic lab=kick_down_source}
+C {devices/lab_pin.sym} 2620 240 0 0 {name=l19 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2780 60 0 0 {name=l20 sig_type=std_logic lab=en_b}
+C {sky130_fd_pr/pfet3_01v8.sym} 660 -200 0 0 {name=M6
 W=3
 L=1
+body=VDD
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,14 +323,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 -250 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 -190 0 1 {name=l22 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 1280 -220 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1240 -220 0 0 {name=l24 sig_type=std_logic lab=left}
-T {matches M5} 1200 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -220 0 0 {name=M7
+C {devices/lab_pin.sym} 2950 0 0 0 {name=l21 sig_type=std_logic lab=sharp}
+C {devices/lab_wire.sym} 3055 0 0 0 {name=l22 sig_type=std_logic lab=buffer_in}
+C {sky130_fd_pr/pfet3_01v8.sym} 1180 -200 0 0 {name=M7
 W=1
 L=1
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,14 +340,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -250 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1700 -190 0 1 {name=l26 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 1700 -220 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1660 -220 0 0 {name=l28 sig_type=std_logic lab=left}
-T {half of M3: 10 nA pulls compare up, light on the latch} 1620 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -220 0 0 {name=M8
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 -200 0 0 {name=M8
 W=1
 L=1
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,14 +355,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -250 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 -190 0 1 {name=l30 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2120 -220 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 -220 0 0 {name=l32 sig_type=std_logic lab=right}
-T {half of M4 into M9, same as M7} 2040 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M9
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 200 0 0 {name=M9
 W=1
 L=2
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,14 +370,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l33 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l36 sig_type=std_logic lab=mirror}
-T {mirror diode} 2040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M10
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 200 0 0 {name=M10
 W=1
 L=2
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,14 +385,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l37 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l40 sig_type=std_logic lab=mirror}
-T {copies M9: 10 nA pulls compare down, same as M7} 1620 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M11
+C {sky130_fd_pr/nfet3_01v8.sym} 560 330 0 0 {name=M11
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,14 +400,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 190 0 1 {name=l41 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l44 sig_type=std_logic lab=nb}
-T {one bias unit: 20 nA tail} -60 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=M12
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 200 0 0 {name=M12
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -235,14 +415,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 190 0 1 {name=l45 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 1700 250 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 220 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 220 0 0 {name=l48 sig_type=std_logic lab=en_b}
-T {holds compare low when off} 1620 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 -440 0 0 {name=M13
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -300 0 0 {name=M13
 W=1
 L=8
+body=VDD
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,14 +430,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2540 -470 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2540 -410 0 1 {name=l50 sig_type=std_logic lab=starve_p}
-C {devices/lab_pin.sym} 2540 -440 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2500 -440 0 0 {name=l52 sig_type=std_logic lab=pb}
-T {two bias units: 20 nA, same as M18} 2460 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -440 0 0 {name=M14
+C {sky130_fd_pr/pfet3_01v8.sym} 1920 -300 0 1 {name=M14
 W=0.42
 L=0.15
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -273,14 +445,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 -470 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2960 -410 0 1 {name=l54 sig_type=std_logic lab=starve_p}
-C {devices/lab_pin.sym} 2960 -440 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2920 -440 0 0 {name=l56 sig_type=std_logic lab=kick_up}
-T {bypasses M13 once sharp rises} 2880 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 -220 0 0 {name=M15
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 0 0 0 {name=M15
 W=0.42
 L=0.15
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -292,14 +460,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2540 -250 0 1 {name=l57 sig_type=std_logic lab=starve_p}
-C {devices/lab_pin.sym} 2540 -190 0 1 {name=l58 sig_type=std_logic lab=sharp}
-C {devices/lab_pin.sym} 2540 -220 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2500 -220 0 0 {name=l60 sig_type=std_logic lab=compare}
-T {minimum size, fast once bypassed} 2460 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M16
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 100 0 0 {name=M16
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -311,14 +475,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2540 -30 0 1 {name=l61 sig_type=std_logic lab=sharp}
-C {devices/lab_pin.sym} 2540 30 0 1 {name=l62 sig_type=std_logic lab=starve_n}
-C {devices/lab_pin.sym} 2540 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2500 0 0 0 {name=l64 sig_type=std_logic lab=compare}
-T {minimum size, fast once bypassed} 2460 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 220 0 0 {name=M17
+C {sky130_fd_pr/nfet3_01v8.sym} 1920 300 0 1 {name=M17
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -330,14 +490,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 190 0 1 {name=l65 sig_type=std_logic lab=starve_n}
-C {devices/lab_pin.sym} 2960 250 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2960 220 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 220 0 0 {name=l68 sig_type=std_logic lab=kick_down}
-T {bypasses M18 once sharp falls} 2880 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 220 0 0 {name=M18
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 300 0 0 {name=M18
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -349,14 +505,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2540 190 0 1 {name=l69 sig_type=std_logic lab=starve_n}
-C {devices/lab_pin.sym} 2540 250 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2540 220 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2500 220 0 0 {name=l72 sig_type=std_logic lab=nb}
-T {one bias unit: 20 nA} 2460 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 0 0 0 {name=M19
+C {sky130_fd_pr/nfet3_01v8.sym} 2180 -80 0 0 {name=M19
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -368,14 +520,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3380 -30 0 1 {name=l73 sig_type=std_logic lab=kick_up}
-C {devices/lab_pin.sym} 3380 30 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3380 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3340 0 0 0 {name=l76 sig_type=std_logic lab=sharp}
-T {trips at 0.37 (ff_70C) to 0.60 V (ss_0C) against M21} 3300 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 -220 0 0 {name=M20
+C {sky130_fd_pr/pfet3_01v8.sym} 2180 -260 0 0 {name=M20
 W=0.42
 L=0.15
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -387,14 +535,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3380 -250 0 1 {name=l77 sig_type=std_logic lab=kick_up_source}
-C {devices/lab_pin.sym} 3380 -190 0 1 {name=l78 sig_type=std_logic lab=kick_up}
-C {devices/lab_pin.sym} 3380 -220 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3340 -220 0 0 {name=l80 sig_type=std_logic lab=sharp}
-T {switch for M21} 3300 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 -440 0 0 {name=M21
+C {sky130_fd_pr/pfet3_01v8.sym} 2180 -400 0 0 {name=M21
 W=1
 L=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -406,14 +550,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3380 -470 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3380 -410 0 1 {name=l82 sig_type=std_logic lab=kick_up_source}
-C {devices/lab_pin.sym} 3380 -440 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3340 -440 0 0 {name=l84 sig_type=std_logic lab=pb}
-T {one bias unit: 10 nA caps the crowbar} 3300 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3780 0 0 0 {name=M22
+C {sky130_fd_pr/nfet3_01v8.sym} 2440 -80 0 1 {name=M22
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,14 +565,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3800 -30 0 1 {name=l85 sig_type=std_logic lab=kick_up}
-C {devices/lab_pin.sym} 3800 30 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3800 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3760 0 0 0 {name=l88 sig_type=std_logic lab=en_b}
-T {turns on M14 when off, so sharp stays high} 3720 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -220 0 0 {name=M23
+C {sky130_fd_pr/pfet3_01v8.sym} 2640 -60 0 0 {name=M23
 W=0.42
 L=0.15
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -444,14 +580,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -250 0 1 {name=l89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4220 -190 0 1 {name=l90 sig_type=std_logic lab=kick_down}
-C {devices/lab_pin.sym} 4220 -220 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4180 -220 0 0 {name=l92 sig_type=std_logic lab=sharp}
-T {trips at VDD - 0.24 (ff_70C) to VDD - 0.64 V (ss_0C) against M25} 4140 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M24
+C {sky130_fd_pr/nfet3_01v8.sym} 2640 100 0 0 {name=M24
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -463,14 +595,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -30 0 1 {name=l93 sig_type=std_logic lab=kick_down}
-C {devices/lab_pin.sym} 4220 30 0 1 {name=l94 sig_type=std_logic lab=kick_down_source}
-C {devices/lab_pin.sym} 4220 0 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4180 0 0 0 {name=l96 sig_type=std_logic lab=sharp}
-T {switch for M25} 4140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 220 0 0 {name=M25
+C {sky130_fd_pr/nfet3_01v8.sym} 2640 240 0 0 {name=M25
 W=1
 L=8
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -482,14 +610,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 190 0 1 {name=l97 sig_type=std_logic lab=kick_down_source}
-C {devices/lab_pin.sym} 4220 250 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4220 220 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4180 220 0 0 {name=l100 sig_type=std_logic lab=nb}
-T {one bias unit: 20 nA caps the crowbar} 4140 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4620 0 0 0 {name=M26
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 60 0 0 {name=M26
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -501,14 +625,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4640 -30 0 1 {name=l101 sig_type=std_logic lab=kick_down}
-C {devices/lab_pin.sym} 4640 30 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4640 0 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4600 0 0 0 {name=l104 sig_type=std_logic lab=en_b}
-T {keeps M17 off when off} 4560 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5040 -220 0 0 {name=M27
+C {sky130_fd_pr/pfet3_01v8.sym} 3000 -60 0 0 {name=M27
 W=0.42
 L=0.15
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -520,14 +640,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5060 -250 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5060 -190 0 1 {name=l106 sig_type=std_logic lab=buffer_in}
-C {devices/lab_pin.sym} 5060 -220 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5020 -220 0 0 {name=l108 sig_type=std_logic lab=sharp}
-T {trips near 0.8 V, inside the two kicks} 4980 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5040 0 0 0 {name=M28
+C {sky130_fd_pr/nfet3_01v8.sym} 3000 60 0 0 {name=M28
 W=0.42
 L=0.15
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -539,16 +655,4 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5060 -30 0 1 {name=l109 sig_type=std_logic lab=buffer_in}
-C {devices/lab_pin.sym} 5060 30 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5060 0 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5020 0 0 0 {name=l112 sig_type=std_logic lab=sharp}
-T {minimum size} 4980 45 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 5460 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 5420 0 0 0 {name=l113 sig_type=std_logic lab=buffer_in}
-C {devices/lab_pin.sym} 5500 0 0 1 {name=l114 sig_type=std_logic lab=CLK}
-T {hd buffer drives the clock load} 5400 45 0 0 0.2 0.2 {}
-T {Comparator with cross-coupled loads} -60 -530 0 0 0.3 0.3 {}
-T {Starved inverter, bypassed once it switches} 2460 -662 0 0 0.3 0.3 {}
-T {Kick inverters} 3300 -662 0 0 0.3 0.3 {}
-T {Buffer drive} 4980 -530 0 0 0.3 0.3 {}
+C {sky130_stdcells/buf_2.sym} 3120 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
