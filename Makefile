@@ -104,3 +104,10 @@ FLOW_GDS := build/signoff/xo32k.sim.flow/spec/flow/tt/flow/results/sky130hd/xo_c
 .PHONY: xo_ctrl-png
 xo_ctrl-png:
 	$(PYTHON_EXE) scripts/xo_ctrl_png.py $(FLOW_GDS) doc/xo_ctrl_layout.png
+
+# schematic pictures for the datasheet, drawn by xschem under a virtual display (xvfb-run, ImageMagick)
+.PHONY: schematic-png
+schematic-png: $(CELLS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: xschem/%.sch scripts/schematic_png.py
+	python3 scripts/schematic_png.py $*
