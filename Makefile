@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # every configuration is run, and the check fails at the end if any of them failed
 check: netlist layout $(VENV)/done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	@cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending; test -s signoff/pending || echo "(nothing pending)"
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 		name=$$(basename $$config .toml); \

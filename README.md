@@ -33,12 +33,11 @@ gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time 
 | IREF | analog input | 20 nA reference current sourced into the pin |
 | EN | input | enable, high to run. EN is also the only reset of the clock qualifier that follows, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C in the off bench of the results below, xo_reg extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2 |
-
-READY, from the clock qualifier xo_ctrl, is not built yet.
+| READY | output | high once CLK is valid, from xo_ctrl: it rises on the 16386th rising edge of CLK after EN rises (two edges of reset synchroniser, then 16384 counted, 0.5 s) and falls with EN at once. CLK must be used only while READY is high, because EN cuts CLK at once and can leave one short pulse. |
 
 ## Results
 
-The macro meets every transistor row of the specification at tt, ss_0C and ff_70C with xo_core and xo_reg extracted from their layouts, and the rows of its own drawn blocks. The model rows and the logic rows wait for the Verilog-A core and xo_ctrl and stand on signoff/pending. The crossing runs of the specification's ranges are in doc/crossings.md, and the design review table with its findings is doc/design_review.rst.
+The macro meets every transistor row of the specification at tt, ss_0C and ff_70C with xo_core and xo_reg extracted from their layouts, and the rows of its own drawn blocks. The start-up rows come from the Verilog-A model (model/xo32k_model.va), which the model bench fits at each corner to block simulations of the same netlists and compares with the extracted core at start-up bias. xo_ctrl passes its logic bench and reset test in Icarus and goes through the stock OpenROAD flow for sky130hd. The datasheet is doc/datasheet.md, the crossing runs of the specification's ranges are in doc/crossings.md, and the design review table with its findings is doc/design_review.rst.
 
 The frequency error is the end farther from zero of two 100-cycle runs that bracket the regulated amplitude (0.3 V growing, 0.7 V decaying). It is fitted through the pin crossings of the last 50 cycles and corrected by a reference crystal on the same time steps. The clock's edge count and duty cycle come from 8 further cycles of each run at a step of T/1000, because at T/200 the squarer's few-fF nodes can be stepped over. Supply current is the macro's own VDD pin plus the reference source's current, the larger of the two runs.
 
@@ -105,7 +104,7 @@ make steady     # the main job: the steady bench at typical (CORNER=ss_0C or ff_
 make check      # the measurement tests, then the whole sign-off
 ```
 
-`make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner. `make layout` draws xo_core and xo_reg into build/layout, and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
+`make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws xo_core and xo_reg into build/layout, and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
 
 ## Tools
 
@@ -117,7 +116,10 @@ make check      # the measurement tests, then the whole sign-off
 | Magic | draws xo_core and xo_reg from the kit's device generators; extraction and DRC under signoff |
 | Netgen, KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module draws the layout pictures |
 | sky130A under $PDK_ROOT | devices, models and the hd standard cells |
-| Python 3 with venv | measurement code; numpy, scipy and pytest come from PyPI into build/venv (requirements.txt) |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| Icarus Verilog, Yosys | xo_ctrl's logic bench, and the netlist of its reset test |
+| OpenROAD-flow-scripts in $FLOW_HOME | places and routes xo_ctrl on sky130hd, and times it at its slow and fast corners |
+| Python 3 with venv | measurement code and the model's fit; numpy, scipy and pytest come from PyPI into build/venv (requirements.txt) |
 
 ## Layout of the repository
 
@@ -125,10 +127,13 @@ make check      # the measurement tests, then the whole sign-off
 |---|---|
 | xschem | leaf cells xo_core, xo_load, xo_bias, xo_reg, xo_squarer |
 | layout | one Magic script for each drawn block, xo_core and xo_reg |
+| rtl | xo_ctrl, the clock qualifier |
+| model | the Verilog-A model of the macro |
+| flow | xo_ctrl's configuration and constraints for the OpenROAD flow |
 | spice | the top, xo32k, with the estimated wire loads of the nets between blocks |
-| benches | the bench fixture, one deck for each bench, their post scripts, and blocks/ for block testbenches |
-| measure | measurement code of the benches |
+| benches | the bench fixture, one deck for each bench, their post scripts, model/ with the model bench's decks, logic/ with xo_ctrl's testbenches, and blocks/ for block testbenches |
+| measure | measurement code of the benches, the model's fit and the flow's reports |
 | tests | tests of the measurement code, the bare-crystal check of the benches' time steps, and faults/ with the planted faults |
 | signoff | the configurations (xo32k, and xo_core and xo_reg as drawn blocks), the copies of the locked rows, and the pending list |
 | scripts | the crossing runs, the results table, the layout pictures and the bench run times |
-| doc | design review table, design failures, crossing runs and layout pictures |
+| doc | datasheet, design review table, design failures, crossing runs, and the pictures of the schematics, layouts and main curves |
