@@ -34,8 +34,9 @@ REFERENCE_HZ = 1 / (2 * math.pi * math.sqrt(7866.7 / (1 / 3e-15 + 1 / (1.5e-12 +
 STAIRCASE = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 STOP_FROM, STOP_TIME = 0.5, 10.001e-3
 
-# run.sp's length and its last 50 cycles; a run that has not settled is taken again at LONG_RUN_S
-RUN_S, WINDOW_S, LONG_RUN_S = 0.8, 0.0015, 4.0
+# run.sp's length and its last 50 cycles; a run that has not settled is taken again at LONG_RUN_S.
+# The supply runs start from the settled motional current and need only PRESET_RUN_S.
+RUN_S, WINDOW_S, LONG_RUN_S, PRESET_RUN_S = 0.8, 0.0015, 4.0, 0.4
 
 
 def ngspice(deck, folder):
@@ -197,9 +198,9 @@ def settled(envelope):
     return (late.max() - late.min()) < 0.01 * late.mean()
 
 
-def run_until_settled(folder, ipre):
+def run_until_settled(folder, ipre, length=RUN_S):
     # A core with little margin grows slowly, so its run is taken again, longer.
-    result = run_model(folder, ipre)
+    result = run_model(folder, ipre, length)
     if not settled(result[2]):
         result = run_model(folder, ipre, LONG_RUN_S)
         if not settled(result[2]):
@@ -255,7 +256,7 @@ if __name__ == "__main__":
         if supply == corner_supply:
             frequencies[supply] = frequency
             continue
-        _, frequencies[supply], _ = run_until_settled(run / f"vdd_{supply:.2f}", KICK_A)
+        _, frequencies[supply], _ = run_until_settled(run / f"vdd_{supply:.2f}", envelope["envelope"][-1], PRESET_RUN_S)
     shift = 1e6 * (frequencies[SUPPLY_RANGE[0]] - frequencies[SUPPLY_RANGE[1]]) / 32768
     print(f"freq_low_supply_ppm = {1e6 * (frequencies[SUPPLY_RANGE[0]] / 32768 - 1):.6g}")
     print(f"freq_high_supply_ppm = {1e6 * (frequencies[SUPPLY_RANGE[1]] / 32768 - 1):.6g}")

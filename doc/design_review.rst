@@ -6,7 +6,8 @@ change that followed them (Design review of the architecture, findings R1 to R15
 transistor design and the plan for the drawn blocks had a further review, findings R16 to R28. The
 table keeps each failing case with its fix and the run that covers it. Findings F1 to F7 came up while
 the first transistor version was built at typical and then run at all three corners, and F8 to F10
-while it was repaired, run at the crossings and drawn. Figures before F8 are from
+while it was repaired, run at the crossings and drawn. F11 to F16 came up while the Verilog-A model,
+xo_ctrl and its flow were built. Figures before F8 are from
 ``signoff run signoff/xo32k.toml`` on the schematics, except that F2 and F3 describe prototype
 operating points of the first core and regulator decks, before the leaf cells were drawn. Figures
 from R16 on are from ``signoff sim`` and ``signoff run`` of the named bench on 2026-12-22, with
@@ -91,9 +92,12 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
    * - R10
      - EN is the only reset of xo_ctrl, so READY can be high from power-up when EN rises with VDD.
      - serious
-     - EN must be low whenever VDD is below 1.62 V, as the README's port table says. xo_ctrl and its
-       bench are not built yet and stand on the pending list with this case.
-     - not yet covered (logic_bench, logic_reset)
+     - The power-on reset holds EN low until VDD has settled and the brown-out reset pulls it low
+       below its threshold (R27). The logic bench starts with every flip-flop forced to a wrong
+       state and READY high, drives EN from x to 0 after time zero, and checks that every flip-flop
+       is 0 before EN rises. ``signoff run`` at cca3ae1: 0 failures, 0 unknown outputs on a yosys
+       netlist of the kit's cells.
+     - logic_bench, logic_reset
    * - R11
      - The row with the crystal fails at ff_70C once the kit resistors' own capacitance is counted.
      - serious
@@ -105,8 +109,12 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
    * - R12
      - A pin-level Verilog-A model can't meet model_agreement.
      - serious
-     - The model will keep both source nodes with Cs and Rs. Not built yet.
-     - model_agreement (pending)
+     - The model keeps both gates, both sources with Cs and Rs, the two tail halves as current
+       sources, n gm from the DC fit, the gates' capacitance with the resistors' own and the
+       common-mode node. At cca3ae1 it is within 1.6% of the extracted core at tt, and within
+       1.3% and 1.6% at ss_0C and ff_70C. Its error with the crystal across the pins is 0.3%,
+       0.2% and 1.5%. F11 and F12 were met on the way.
+     - model_agreement; negres_with_crystal_error_pct printed by the model bench
    * - R13
      - The averaging resistors' own capacitance takes the common-mode loop's damping to 0.2 or less.
      - serious
@@ -116,16 +124,18 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
    * - R14
      - The start-up budget assumed a growth rate below the row's floor.
      - minor
-     - The budget takes the row's floor. On transistors the growth from a 1 mV kick is 13.9 to
-       19.9% per 100 cycles.
-     - powerup; startup_time once the model exists
+     - The budget takes the row's floor. On transistors the growth from a 1 mV kick is 11.5 to
+       13.3% per 100 cycles with the blocks extracted. The model reaches 90% of its final amplitude
+       from the 1 mV kick in 0.31 to 0.39 s over the corners.
+     - powerup; startup_time
    * - R15
      - READY can stay high after a supply dip, and a bench whose EN starts at 0 never fires an
        edge-triggered reset.
      - minor
-     - EN must be low whenever VDD is below 1.62 V. The logic bench will drive EN from 1 or x to 0
-       after time zero. Not built yet.
-     - logic_bench (pending)
+     - The brown-out reset pulls EN low below its threshold (R27), and READY falls with EN. The logic
+       bench drives EN from x to 0 after time zero, pulses EN in mid-run and checks that READY
+       falls in the same time step and waits a full count again.
+     - logic_bench
    * - F1
      - The plan's linear models disagreed on the upper edge of Cs (unstable at 12 pF in the first).
      - check
@@ -211,9 +221,11 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
    * - R19
      - EN cuts CLK at once and can leave one short pulse.
      - moderate
-     - READY will fall with EN and rise only on a clock edge, and the datasheet will say that CLK
-       is valid only while READY is high. This belongs to xo_ctrl, which is not built yet.
-     - logic_bench (pending)
+     - READY falls with EN and rises only on a clock edge, and the datasheet and README say that CLK
+       is valid only while READY is high. The logic bench cuts CLK with EN just after an edge, with
+       READY high and just before it is due, and checks that neither pulse raises READY or leaves
+       anything unknown.
+     - logic_bench
    * - R20
      - Supply current and start-up follow the reference current (0.868 uA at 40 nA).
      - minor
@@ -233,9 +245,11 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
      - The frequency follows the amplitude (33 ppm between the two steady runs at tt).
      - minor
      - The crossing runs give the frequency at tt and 1.62 and 1.98 V: 9.4 and 14.1 ppm at 0.3 V,
-       -23.2 and -22.5 ppm at 0.7 V. The model must carry the susceptance against gm, and the
-       datasheet will compare its supply shift with these figures.
-     - make crossings (tt_1v62, tt_1v98); supply_shift (pending)
+       -23.2 and -22.5 ppm at 0.7 V. The model's pair is a large-signal EKV device with its source
+       coupling, so its susceptance follows gm: preset to 0.34, 0.46 and 0.59 V at tt it gave +8, -8
+       and -25 ppm. Its supply shift, each end settled, is 0.10, 0.88 and 0.52 ppm at tt, ss_0C
+       and ff_70C (``signoff run`` at cca3ae1), and the datasheet sets it beside the crossing runs.
+     - make crossings (tt_1v62, tt_1v98); supply_shift
    * - R23
      - Resistors drawn as series segments slow every extracted bench five to eight times.
      - serious
@@ -262,21 +276,22 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
      - xo_ctrl through d_cosim in an analog bench can't fail, and a crossing through the unknown
        band counts double.
      - moderate
-     - No analog bench carries xo_ctrl. READY will be judged in Icarus by the logic bench. Not built
-       yet.
-     - logic_bench and logic_reset (pending)
+     - No analog bench carries xo_ctrl, and no d_cosim bridge is used. READY is judged in Icarus by
+       the logic bench, and its reset by a test on a yosys netlist of the kit's cells.
+     - logic_bench and logic_reset
    * - R27
      - A brown-out reset that holds EN low below 1.62 V would stop half of the parts at 1.62 V.
      - moderate
      - The README port table now says that the power-on reset holds EN low until VDD has settled and
        the brown-out reset pulls it low below its threshold, which lies below 1.62 V, and that EN is
        never tied high.
-     - README port table; logic_bench (pending)
+     - README and datasheet port tables; logic_bench
    * - R28
      - The model bench's netlist carries only the cells that it lists.
      - minor
-     - The model bench will list all five leaves. Not built yet.
-     - model_agreement (pending)
+     - The model bench lists all five leaves in its cell key, and simulates the macro's impedance
+       at start-up bias through the netlist that signoff gives it.
+     - model_agreement
    * - F8
      - At ss_0C with 24 nA into IREF the core kept 5% of a kick after 2.6 ms (a 14.5 kHz mode), and
        from 26 nA it relaxed, with Cs at 12 pF (13.2 pF at the high MIM corner).
@@ -300,3 +315,49 @@ xo_core and xo_reg extracted from their layouts where the entry says so, and fro
      - The true-value crossings scale each resistor's length in a copy of the schematic netlists.
        Their own capacitance scales with it (7% high at 0 C, 10% low at 70 C in those runs).
      - make crossings
+   * - F11
+     - The model's pair, fitted as plain EKV over a gate sweep, had n = 1.32 where the admittances at
+       the operating point gave gms/gm = 1.21, and the model's core impedance was 19% high at tt.
+     - serious
+     - The fit sweeps the source as well as the gate and keeps the gate slope m apart from n, so gms
+       is n gm at every bias. The drain's pull comes from a drain step. The model is within 1.6% at
+       tt.
+     - model_agreement
+   * - F12
+     - The model's decks loaded only the model card, so the Verilog-A pair ran at 27 C with a UT
+       fitted at 70 C: 2849 against 2157 kohm at ff_70C.
+     - serious
+     - The model card carries the corner's temperature. ff_70C is within 1.6%.
+     - model bench at ff_70C (printed, the row is judged at tt)
+   * - F13
+     - The model's operating point could settle with both sources at 1.5e9 V, and with EN low and
+       the tail off it had no solution.
+     - moderate
+     - Vds passes through a soft knee at zero in the drain's pull, and each source has 1 pS of
+       junction leakage to VSS.
+     - model bench at every corner
+   * - F14
+     - ngspice keeps a meas result to 7 digits, so the model's frequency over 40 cycles at 0.8 s
+       moved in steps of 82 ppm.
+     - moderate
+     - The run deck writes the last 50 cycles at every step, and the frequency is fitted through
+       the crossings in Python against a reference crystal on the same steps.
+     - supply_shift
+   * - F15
+     - The planned model fault, Cf drawn a twentieth of its size, can't make the amplitude loop
+       squeg: the loop's slowest pole is the crystal's envelope, tens of milliseconds, and even a
+       tail filter 30 times slower left the model's envelope approaching from below.
+     - check
+     - The circuit fault that the model must see is load_doubled: both load arrays of xo_load with
+       twenty units, which takes the negative resistance with the crystal to about 125 kohm and the
+       model's start-up to 90% to 2.1 to 2.4 s. Model runs that have not settled in 0.8 s are taken
+       again for 4 s.
+     - fault load_doubled (startup_time)
+   * - F16
+     - With the flow's hold margin at 0.1 ns, the removal check from xo_ctrl's synchroniser to the
+       count's reset pins kept only 0.098 ns of derated slack at the fast corner, because the flow
+       repairs hold without the 5% derate.
+     - minor
+     - The flow runs with a hold margin of 0.3 ns and adds two hold buffers: 0.956 ns slow and
+       0.295 ns fast.
+     - logic_hold_fast, logic_hold_slow

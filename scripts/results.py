@@ -1,4 +1,4 @@
-"""Write the results table of README.md from the last `make check` (signoff run of every configuration)."""
+"""Write the results tables of README.md and doc/datasheet.md from the last `make check` (signoff run of every configuration)."""
 
 import csv
 import datetime
@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
 BEGIN = "<!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->"
 END = "<!-- results end -->"
 CORNERS = ["tt", "ss_0C", "ff_70C"]
@@ -69,7 +70,19 @@ def netlist_text(config):
     return "schematic"
 
 
-def table(config):
+def source_of(config, row):
+    """Where a row's figure comes from."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model, fitted to the extracted core and regulator"
+    if bench == "logic":
+        return "RTL, and a yosys netlist of the kit's cells, in Icarus"
+    if bench == "flow":
+        return "routed layout, OpenSTA"
+    return f"transistors, {netlist_text(config)}"
+
+
+def table(config, with_source=False):
     name = config.stem
     folder = ROOT / "build" / "signoff" / name
     report = json.loads((folder / "report.json").read_text())
@@ -81,8 +94,10 @@ def table(config):
     status = {item["name"]: item["status"] for item in report["checks"].get("spec", {}).get("items", [])}
     pending = pending_rows(name)
 
+    extra = " Source |" if with_source else ""
     lines = [f"**{name}** (verdict {report['verdict']}, {netlist_text(config)})", "",
-             "| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+             "| Row | Limit | " + " | ".join(CORNERS) + " | Status |" + extra,
+             "|---|---|" + "---|" * len(CORNERS) + "---|" + ("---|" if with_source else "")]
     for row in rows_of(config):
         cells = [cell(values.get((row["name"], corner), [])) for corner in CORNERS]
         if row["name"] in pending:
@@ -91,31 +106,37 @@ def table(config):
             flag = "stretch, gates nothing" if any(cells) else "stretch, not built"
         else:
             flag = status.get(row["name"], "not reported")
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {flag} |")
+        source = f" {source_of(config, row)} |" if with_source else ""
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {flag} |" + source)
     return lines
+
+
+def write_between(path, lines):
+    text = path.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit(f"results: {path.name} has no results markers")
+    head, _, rest = text.partition(BEGIN)
+    _, _, tail = rest.partition(END)
+    path.write_text(head + "\n".join(lines) + tail)
+    print(f"results: {path.relative_to(ROOT)} table written")
 
 
 def main():
     configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    lines = [BEGIN, "",
-             f"From `make check` (`signoff run` on every configuration in signoff/) at commit {commit}, "
-             f"written on {datetime.date.today().isoformat()}. In xo32k, xo_core and xo_reg are their extracted "
-             "layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty "
-             "cell is a row that is not run at that corner, and a pending row is on signoff/pending.", ""]
+    preface = (f"From `make check` (`signoff run` on every configuration in signoff/) at commit {commit}, "
+               f"written on {datetime.date.today().isoformat()}. In xo32k, xo_core and xo_reg are their extracted "
+               "layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty "
+               "cell is a row that is not run at that corner, and a pending row is on signoff/pending.")
     for config in configs:
         if not (ROOT / "build" / "signoff" / config.stem / "report.json").exists():
             sys.exit(f"results: no signoff run of {config.name}; run make check first")
-        lines += table(config) + [""]
-    lines.append(END)
-
-    text = README.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("results: README.md has no results markers")
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    README.write_text(head + "\n".join(lines) + tail)
-    print("results: README.md table written")
+    for path, with_source in ((README, False), (DATASHEET, True)):
+        lines = [BEGIN, "", preface, ""]
+        for config in configs:
+            lines += table(config, with_source) + [""]
+        lines.append(END)
+        write_between(path, lines)
 
 
 if __name__ == "__main__":

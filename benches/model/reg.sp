@@ -24,7 +24,7 @@ bxout XOUT 0 v = {vcm} - v(amplitude)/2*sin(2*pi*32768*time)
 set wr_singlescale
 set wr_vecnames
 save i(vtail_ref) v(amplitude)
-tran 0.3052u 12m 0 0.3052u
+tran 0.6104u 12m 0 0.6104u
 wrdata boost.txt i(vtail_ref) v(amplitude)
 .endc
 .end

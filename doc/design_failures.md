@@ -65,3 +65,11 @@ The drain's pull, written as a plain 1 + lam Vds factor, let the model's operati
 ## Frequency in steps of 82 ppm
 
 The model's first frequency figures came from meas statements over 40 cycles at the end of a 0.8 s run, and moved by 0, 25 and 82 ppm between runs that should have agreed. ngspice keeps a meas result to 7 digits, which is 100 ns at 0.8 s, or 82 ppm of 40 cycles. The run deck now writes the last 50 cycles at every time step, and the frequency is fitted through the crossings in Python against the reference crystal, as in the steady bench.
+
+## A tail filter that could not make the loop squeg
+
+The planned circuit fault for the model was Cf drawn a twentieth of its size, which should have made the amplitude loop squeg and failed startup_settling. In this design the slowest pole of the loop is the crystal's envelope, tens of milliseconds, while the tail filter sits near 0.4 ms, so a faster filter changes nothing, and in the model even a filter 30 times slower left the envelope approaching its final value from below. The fault the model must see is now load_doubled, both load arrays drawn with twenty units, which takes the negative resistance with the crystal to about 125 kohm and the model's start-up to 90% past 2 s at every corner. Model runs that have not settled after 0.8 s are taken again for 4 s, so a slow start-up is measured and not cut off.
+
+## Hold margin of the flow without the derate
+
+With the flow's hold margin at 0.1 ns, the flow found no hold violation in xo_ctrl, but the removal check from the synchroniser's output to the count's reset pins kept only 0.098 ns of slack at the fast corner once the 5% derate was applied. The flow repairs hold without that derate. It now runs with a hold margin of 0.3 ns, adds two hold buffers, and leaves 0.956 ns at the slow corner and 0.295 ns at the fast one.
