@@ -324,14 +324,20 @@ def hold_decay(time, params, ut, start_amplitude, hold_rate):
     return params["ibase"] + params["iboost"] / (1 + np.exp((u * scale - params["h0"]) / (params["nc"] * ut)))
 
 
+def _response(time, value, what):
+    """A response that starts at time zero, as arrays, or an error naming `what`."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.size != value.size or time.size < 10:
+        raise MeasureError(f"{what}: {time.size} times for {value.size} values")
+    if not np.all(np.isfinite(value)) or time[0] != 0 or not np.all(np.diff(time) > 0):
+        raise MeasureError(f"{what}: time must start at zero and rise, and every value be finite")
+    return time, value
+
+
 def fit_hold_rate(time, current, params, ut, start_amplitude):
     """Discharge rate of the hold (V/s) from the tail reference current once the pins stop."""
-    time = np.asarray(time, float)
-    current = np.asarray(current, float)
-    if time.size != current.size or time.size < 10:
-        raise MeasureError(f"hold decay: {time.size} times for {current.size} currents")
-    if time[0] != 0 or not np.all(np.diff(time) > 0):
-        raise MeasureError("hold decay: time must start at the stop of the pins and rise")
+    time, current = _response(time, current, "hold decay")
     if current[-1] - current[0] < 0.1 * current[-1]:
         raise MeasureError("hold decay: the tail reference does not recover once the pins stop")
 
@@ -346,12 +352,7 @@ def fit_hold_rate(time, current, params, ut, start_amplitude):
 
 def fit_first_order(time, value):
     """Final step and time constant of a first-order rise that starts at time zero from zero."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if time.size != value.size or time.size < 10:
-        raise MeasureError(f"step: {time.size} times for {value.size} values")
-    if time[0] != 0 or not np.all(np.diff(time) > 0):
-        raise MeasureError("step: time must start at the step and rise")
+    time, value = _response(time, value, "step")
     final = value[-1]
     if final == 0 or abs(final) < 10 * np.abs(value[:2]).max() or np.any(value[-5:] * np.sign(final) < 0):
         raise MeasureError("step: no clear step in the response")

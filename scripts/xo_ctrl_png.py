@@ -3,7 +3,8 @@
 import os
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layout_png import save_picture  # noqa: E402
 
 # implants, wells and markers hide the routing
 HIDDEN = {(64, 16), (64, 20), (64, 59), (65, 44), (66, 44), (81, 4), (93, 44), (94, 20), (95, 20), (235, 4)}
@@ -12,28 +13,7 @@ HIDDEN = {(64, 16), (64, 20), (64, 59), (65, 44), (66, 44), (81, 4), (93, 44), (
 def main():
     gds, png = sys.argv[1], sys.argv[2]
     width = int(sys.argv[3]) if len(sys.argv) > 3 else 560
-    layer_file = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(gds, False)
-    view.load_layer_props(layer_file)
-    view.max_hier()
-
-    layers = view.begin_layers()
-    while not layers.at_end():
-        node = layers.current()
-        if (node.source_layer, node.source_datatype) in HIDDEN:
-            node.visible = False
-            view.set_layer_properties(layers, node)
-        layers.next()
-
-    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-    height = int(round(width * box.height() / box.width()))
-    view.save_image_with_options(png, width, height, 0, 2, 0, box, False)
-    print(f"{png}: {width} x {height} px, {os.path.getsize(png) // 1024} kB")
+    save_picture(gds, png, width, HIDDEN, texts=False)
 
 
 if __name__ == "__main__":
