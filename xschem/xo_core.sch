@@ -8,8 +8,8 @@ T {xo_core: split-tail balanced Pierce pair} 0 -780 0 0 0.5 0.5 {}
 T {long load, output resistance
 far above the pin's} 180 -470 0 0 0.2 0.2 {}
 T {matched to M3} 1270 -450 0 0 0.2 0.2 {}
-T {weak inversion at 160 nA
-(IC about 0.04)} 200 40 0 0 0.2 0.2 {}
+T {weak inversion at 180 nA
+(IC about 0.05)} 200 40 0 0 0.2 0.2 {}
 T {matched to M1} 1270 40 0 0 0.2 0.2 {}
 T {20 Mohm gate bias at minimum width,
 least capacitance per ohm} 500 -350 0 0 0.2 0.2 {}
@@ -28,9 +28,9 @@ half has its bottom plate on s2} 880 225 0 0 0.2 0.2 {}
 T {tail half, 8 units of M6} 180 290 0 0 0.2 0.2 {}
 T {tail half, 8 units of M6} 1270 290 0 0 0.2 0.2 {}
 T {Rf 20 Mohm, with Cf
-about 0.29 ms} 560 385 0 0 0.2 0.2 {}
-T {Cf 14.4 pF, dominant pole
-of the amplitude loop} 975 460 0 0 0.2 0.2 {}
+about 0.4 ms with M6} 560 385 0 0 0.2 0.2 {}
+T {Cf 14.4 pF, the amplitude
+loop's filter pole} 975 460 0 0 0.2 0.2 {}
 T {mirror unit,
 20 nA at start-up} 610 560 0 0 0.2 0.2 {}
 T {40 Mohm averaging} 1270 -180 0 0 0.2 0.2 {}
