@@ -92,3 +92,9 @@ clean:
 # once outside CI; writes doc/crossings.md, which is committed with its run named
 crossings: netlist layout $(VENV)/done
 	$(PYTHON) scripts/crossings.py 3
+
+# The whole macro on transistors from a 50 mV kick to its settled amplitude at tt,
+# about an hour on one core, once outside CI; writes doc/startup_transistor.md
+startup-transistor: netlist layout $(VENV)/done
+	$(PYTHON) scripts/startup_transistor.py run
+	$(PYTHON) scripts/startup_transistor.py report

@@ -1,0 +1,81 @@
+"""Shared steps of the scripts that run benches outside sign-off and record them."""
+
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "xo32k.toml"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def fail(script, message):
+    sys.exit(f"{script}: {message}")
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"git {' '.join(arguments)} exited {result.returncode}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def revision():
+    """Short commit and whether the worktree had changes, for the record of a run."""
+    return {"commit": git("rev-parse", "--short", "HEAD"), "dirty": bool(git("status", "--porcelain")),
+            "date": datetime.date.today().isoformat()}
+
+
+def commit_text(record):
+    return f"{record['commit']}{' with uncommitted changes' if record['dirty'] else ''}"
+
+
+def drawn_blocks(config=CONFIG):
+    return [cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")]
+
+
+def netlist_text(drawn, schematic=False):
+    if schematic or not drawn:
+        return "every block on its schematic"
+    return f"{' and '.join(drawn)} extracted from their layouts and the other blocks on their schematics"
+
+
+def derived_config(path, extra=""):
+    """A copy of the project's configuration with more blocks after it, for runs outside sign-off."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(CONFIG.read_text() + extra)
+    return path
+
+
+def simulate(script, config, benches, corners, out, extra=(), cores=1):
+    """One signoff sim call into its own folder, its output kept beside it as OUT.log."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), *benches, "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = out.parent / f"{out.name}.log"
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(script, f"signoff sim exited {result.returncode}, see {log.relative_to(ROOT)}")
+    return command
+
+
+def figures(folder):
+    """Every 'name = number' line that a run's deck and post script printed."""
+    found = {}
+    logs = [Path(folder) / name for name in ("run.log", "post.log")]
+    if not logs[0].exists():
+        raise FileNotFoundError(f"no run log in {folder}")
+    for path in logs:
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    return found
