@@ -98,3 +98,15 @@ crossings: netlist layout $(VENV)/done
 startup-transistor: netlist layout $(VENV)/done
 	$(PYTHON) scripts/startup_transistor.py run
 	$(PYTHON) scripts/startup_transistor.py report
+
+# negres against the crystal's C0 at tt, ss_0C and ff_70C, outside CI; writes doc/crystal_table.md
+crystal-table: netlist layout $(VENV)/done
+	$(PYTHON) scripts/crystal_table.py 1
+
+# the steady bench against supply and the duty bench against amplitude at tt,
+# ss_0C and ff_70C, outside CI; write doc/supply_sweep.md and doc/duty_sweep.md
+supply-sweep: netlist layout $(VENV)/done
+	$(PYTHON) scripts/sweeps.py supply 1
+
+duty-sweep: netlist layout $(VENV)/done
+	$(PYTHON) scripts/sweeps.py duty 1

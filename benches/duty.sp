@@ -1,9 +1,10 @@
-* duty: duty cycle of CLK at 0.3 V peak differential, one mismatch sample a run
+* duty: duty cycle of CLK at 0.3 V peak differential (amplitude_v), one mismatch sample a run
 .include fixture.sp
 
 * The start presets the motional current and the tail filter, found here from
 * the operating point and a short run.
-.param ipre=0 tail_preset=0
+.param ipre=0 tail_preset=0 amplitude_v=0.3
+.csparam amplitude_v={amplitude_v}
 xq XIN XOUT crystal ipre={ipre}
 .ic v(xdut.xcore.tail_gate)={tail_preset}
 
@@ -12,10 +13,11 @@ set wr_singlescale
 set wr_vecnames
 
 save v(XIN) v(XOUT) v(CLK) v(xdut.xcore.tail_gate)
+let amplitude = amplitude_v
 op
 let value = v(xdut.xcore.tail_gate)
 alterparam tail_preset = $&value
-let value = 0.3*1.544e-6
+let value = amplitude*1.544e-6
 alterparam ipre = $&value
 
 * 20 cycles to learn the preset and the settled tail filter
@@ -25,7 +27,7 @@ let vd = v(XIN) - v(XOUT)
 meas tran cal_max max vd from=305.2u to=457.8u
 meas tran cal_min min vd from=305.2u to=457.8u
 meas tran cal_tail avg v(xdut.xcore.tail_gate) from=579.8u to=610.4u
-let value = 0.3*0.3*1.544e-6*2/(cal_max - cal_min)
+let value = amplitude*amplitude*1.544e-6*2/(cal_max - cal_min)
 alterparam ipre = $&value
 let value = cal_tail
 alterparam tail_preset = $&value

@@ -2,7 +2,8 @@
 .include fixture.sp
 
 * crystal shunt capacitance on the fixture's macro, whose pins also carry the pads
-c0 XIN XOUT 1.5p
+.param c0_pf=1.5
+c0 XIN XOUT {c0_pf*1e-12}
 iac_crystal XOUT XIN dc 0 ac 1
 
 * second macro with its own reference and enable, no pads and no crystal

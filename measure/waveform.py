@@ -23,11 +23,12 @@ def _find_fault(path, width, rows):
                 raise MeasureError(f"{path}:{number}: {field!r} is not a finite number")
 
 
-def read_wrdata(path, columns=None, min_points=3):
-    """Read a wrdata file into a dict of arrays keyed by vector name, time included.
+def read_wrdata(path, columns=None, min_points=3, scale="time"):
+    """Read a wrdata file into a dict of arrays keyed by vector name, the scale included.
 
-    With columns given, only time and those vectors are returned, keyed as asked.
-    Names are matched without regard to case, as ngspice lower-cases them.
+    With columns given, only the scale and those vectors are returned, keyed as asked.
+    Names are matched without regard to case, as ngspice lower-cases them. The scale
+    is time, or frequency for a noise run.
     """
     path = Path(path)
     try:
@@ -44,8 +45,8 @@ def read_wrdata(path, columns=None, min_points=3):
     # header
     header_number, header = lines[0]
     names = header.split()
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}:{header_number}: header starts with {names[0]!r}, not 'time'")
+    if names[0].lower() != scale:
+        raise MeasureError(f"{path}:{header_number}: header starts with {names[0]!r}, not {scale!r}")
     keys = [name.lower() for name in names]
     if len(set(keys)) != len(keys):
         raise MeasureError(f"{path}:{header_number}: repeated vector name in the header")
@@ -69,11 +70,11 @@ def read_wrdata(path, columns=None, min_points=3):
     backward = np.flatnonzero(np.diff(time) <= 0)
     if backward.size:
         number = rows[backward[0] + 1][0]
-        raise MeasureError(f"{path}:{number}: time does not increase ({time[backward[0] + 1]:.9g} s)")
+        raise MeasureError(f"{path}:{number}: {scale} does not increase ({time[backward[0] + 1]:.9g})")
 
     if columns is None:
         return dict(zip(names, data))
-    waves = {"time": time}
+    waves = {scale: time}
     for column in columns:
         if column.lower() not in keys:
             raise MeasureError(f"{path}: no vector {column!r}, the file has {', '.join(names[1:])}")

@@ -19,6 +19,11 @@ def largest(values):
     return float(figures[np.argmax(figures)])
 
 
+def smallest(values):
+    figures = _figures(values)
+    return float(figures[np.argmin(figures)])
+
+
 def farthest_from(values, centre):
     """The figure farthest from centre (50 for a duty cycle), itself and not its distance."""
     figures = _figures(values)

@@ -61,9 +61,17 @@ def simulate(script, config, benches, corners, out, extra=(), cores=1):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = out.parent / f"{out.name}.log"
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
+
+    # signoff sim exits 1 when a row is missed at a swept value, which a sweep
+    # outside the specification's ranges is there to show. Anything else fails.
+    if result.returncode != 0 and (result.returncode != 1 or not missed_rows(result.stdout)):
         fail(script, f"signoff sim exited {result.returncode}, see {log.relative_to(ROOT)}")
-    return command
+    return command, result.stdout
+
+
+def missed_rows(stdout):
+    """The rows that signoff sim reported as not met."""
+    return [line for line in stdout.splitlines() if line.startswith("row ") and not re.match(r"row [^,]+, met ", line)]
 
 
 def figures(folder):
@@ -79,3 +87,23 @@ def figures(folder):
                 if match:
                     found[match.group(1)] = float(match.group(2))
     return found
+
+
+def swept(script, out, bench, corners, parameter, values):
+    """Figures of every run of a sweep, keyed by corner and value, from signoff's run folders."""
+    found = {}
+    for corner in corners:
+        for value in values:
+            folder = Path(out) / "spec" / bench / f"{corner}_{parameter}_{value}"
+            try:
+                found[corner, value] = figures(folder)
+            except FileNotFoundError:
+                fail(script, f"no run of {bench} at {corner} with {parameter}={value} in {folder}")
+    return found
+
+
+def figure(script, values, key, name):
+    """One figure of one run, which must have been printed."""
+    if name not in values[key]:
+        fail(script, f"{name} was not printed at {' '.join(map(str, key))}")
+    return values[key][name]

@@ -26,7 +26,7 @@ minutes = 180
 def run():
     config = runs.derived_config(BUILD / "startup.toml", BENCH)
     record = runs.revision()
-    command = runs.simulate(SCRIPT, config, ["startup_transistor"], [CORNER], RUN)
+    command, _ = runs.simulate(SCRIPT, config, ["startup_transistor"], [CORNER], RUN)
     record.update(command=command, corner=CORNER, drawn=runs.drawn_blocks())
     RECORD.write_text(json.dumps(record, indent=1) + "\n")
 

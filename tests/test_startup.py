@@ -1,0 +1,129 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import (MeasureError, final_change_pct, final_mean, fitted_frequency_hz, growth_rate_per_s,
+                     time_to_level, trapezoidal_ratio)
+
+PERIOD = 1 / 32768
+
+
+def envelope(rate, settled=0.45, start=0.05, cycles=20000):
+    """Logistic envelope: grows at rate from start, then settles at settled."""
+    times = (np.arange(cycles) + 0.5) * PERIOD
+    ratio = settled / start - 1
+    return times, settled / (1 + ratio * np.exp(-rate * times))
+
+
+def test_growth_rate_of_an_exponential():
+    times = np.arange(600) * PERIOD
+    amplitudes = 0.05 * np.exp(38.6 * times)
+
+    assert growth_rate_per_s(times, amplitudes, 0, 0.02) == pytest.approx(38.6, rel=1e-9)
+    assert growth_rate_per_s(times, amplitudes[::-1], 0, 0.02) == pytest.approx(-38.6, rel=1e-9)
+
+
+def test_growth_rate_window_holds_enough_cycles():
+    times = np.arange(600) * PERIOD
+
+    with pytest.raises(MeasureError, match="2 cycles"):
+        growth_rate_per_s(times, np.full(600, 0.1), 0, 1.5 * PERIOD)
+
+
+def test_growth_rate_of_a_dead_envelope_fails():
+    times = np.arange(600) * PERIOD
+    amplitudes = np.full(600, 0.1)
+    amplitudes[7] = 0.0
+
+    with pytest.raises(MeasureError, match="not positive"):
+        growth_rate_per_s(times, amplitudes, 0, 0.02)
+
+
+def test_time_to_ninety_percent():
+    # logistic from 0.05 to 0.45 at 40 per second: 0.9 x 0.45 is reached at ln(8 x 9)/40
+    times, amplitudes = envelope(40.0)
+
+    crossing = time_to_level(times, amplitudes, 0.9 * final_mean(times, amplitudes, 0.05))
+
+    assert crossing == pytest.approx(math.log(72) / 40, abs=PERIOD)
+
+
+def test_level_never_reached_or_already_passed_fails():
+    times, amplitudes = envelope(40.0)
+
+    with pytest.raises(MeasureError, match="never reaches"):
+        time_to_level(times, amplitudes, 0.5)
+    with pytest.raises(MeasureError, match="already above"):
+        time_to_level(times, amplitudes, 0.01)
+
+
+def test_settled_mean_and_final_change():
+    times = np.arange(30000) * PERIOD
+    amplitudes = 0.45 * (1 + 0.02 * times / times[-1])
+
+    # the mean of a ramp over its last 50 ms is its value 25 ms before the end
+    assert final_mean(times, amplitudes, 0.05) == pytest.approx(0.45 * (1 + 0.02 * (times[-1] - 0.025) / times[-1]), rel=1e-5)
+    # 0.1 s of a 0.9155 s ramp of 2%, from means over 10 ms at each end
+    expected = 100 * (0.02 * 0.09 / times[-1]) / (1 + 0.02 * (times[-1] - 0.095) / times[-1])
+    assert final_change_pct(times, amplitudes, 0.1, 0.01) == pytest.approx(expected, rel=1e-3)
+    assert final_change_pct(times, amplitudes[::-1], 0.1, 0.01) < 0
+
+
+def test_final_change_of_a_short_envelope_fails():
+    times, amplitudes = envelope(40.0, cycles=1000)
+
+    with pytest.raises(MeasureError, match="shorter than"):
+        final_change_pct(times, amplitudes, 0.1, 0.01)
+
+
+def test_garbled_envelope_fails():
+    times, amplitudes = envelope(40.0)
+    amplitudes[100] = np.nan
+
+    with pytest.raises(MeasureError, match="non-finite"):
+        final_mean(times, amplitudes, 0.05)
+    with pytest.raises(MeasureError, match="points against"):
+        growth_rate_per_s(times, amplitudes[:-1], 0, 0.02)
+
+
+def rotate_trapezoidal(frequency, steps):
+    """An LC resonator integrated by the trapezoidal rule on the given steps, from x = 0 rising."""
+    omega = 2 * math.pi * frequency
+    state = np.array([0.0, omega])
+    values = [0.0]
+    for step in steps:
+        system = np.array([[0.0, 1.0], [-omega**2, 0.0]])
+        identity = np.eye(2)
+        state = np.linalg.solve(identity - step / 2 * system, (identity + step / 2 * system) @ state)
+        values.append(state[0])
+    return np.concatenate(([0.0], np.cumsum(steps))), np.array(values)
+
+
+def test_trapezoidal_ratio_at_two_hundred_points_a_cycle():
+    time = np.arange(2001) * PERIOD / 200
+
+    ratio = trapezoidal_ratio(time, 32768.0, 0, time[-1])
+
+    assert 1e6 * (ratio - 1) == pytest.approx(-1e6 * (math.pi / 200) ** 2 / 3, rel=1e-3)
+
+
+def test_trapezoidal_ratio_matches_an_integrated_resonator():
+    rng = np.random.default_rng(3)
+    steps = PERIOD / 200 * rng.uniform(0.6, 1.0, 12000)
+    time, signal = rotate_trapezoidal(32768.0, steps)
+
+    simulated = fitted_frequency_hz(time, signal, 0)
+    ratio = trapezoidal_ratio(time, simulated, 0, time[-1])
+
+    assert 1e6 * (simulated / ratio / 32768.0 - 1) == pytest.approx(0, abs=0.5)
+    assert 1e6 * (ratio - 1) < -30
+
+
+def test_trapezoidal_ratio_needs_a_frequency_and_steps():
+    time = np.arange(2001) * PERIOD / 200
+
+    with pytest.raises(MeasureError, match="not a positive"):
+        trapezoidal_ratio(time, -32768.0, 0, time[-1])
+    with pytest.raises(MeasureError, match="fewer than two"):
+        trapezoidal_ratio(time, 32768.0, 0.5 * PERIOD / 200, 0.9 * PERIOD / 200)
