@@ -93,6 +93,8 @@ clean:
 crossings: netlist layout $(VENV)/done
 	$(PYTHON) scripts/crossings.py 3
 
+.PHONY: startup-transistor crystal-table supply-sweep duty-sweep noise datasheet-data datasheet-plots startup-plot
+
 # The whole macro on transistors from a 50 mV kick to its settled amplitude at tt,
 # about an hour on one core, once outside CI; writes doc/startup_transistor.md
 startup-transistor: netlist layout $(VENV)/done
@@ -110,3 +112,18 @@ supply-sweep: netlist layout $(VENV)/done
 
 duty-sweep: netlist layout $(VENV)/done
 	$(PYTHON) scripts/sweeps.py duty 1
+
+# .noise of the macro at its steady bias at tt, ss_0C and ff_70C, outside CI; writes doc/noise.md
+noise: netlist layout $(VENV)/done
+	$(PYTHON) scripts/noise_report.py
+
+# every datasheet record above, one after the other
+datasheet-data: crystal-table supply-sweep duty-sweep noise
+
+# the datasheet's plots in doc/ from the records' files in build/. The start-up
+# plot also needs the model's envelopes, so it has a target of its own.
+datasheet-plots: $(VENV)/done
+	$(PYTHON) scripts/datasheet_plots.py supply c0 duty
+
+startup-plot: $(VENV)/done
+	$(PYTHON) scripts/datasheet_plots.py startup

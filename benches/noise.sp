@@ -35,11 +35,11 @@ iprobe XOUT XIN dc 0 ac 1
 * voltage-dependent value into a B source, which is noiseless, so each body gets
 * a noisy resistor of its value in a loop of its own, whose current a CCCS copies
 * across the body. Only the heads' few hundred ohms make noise otherwise.
-.param xhigh_width = {0.35 - 0.056 + 2*sw_polycd - 0.0672*0.34}
+.param xhigh_width = {0.35 - 0.056 + 2*sw_polycd - 0.0672*0.34} body_noise=1
 .subckt body_noise a b length=1
 rthermal n 0 {sw_sky130_fd_pr__res_xhigh_po_rs*(length - 0.0592)/xhigh_width}
 vthermal n 0 0
-fthermal a b vthermal 1
+fthermal a b vthermal {body_noise}
 .ends body_noise
 xnoise_r1 xdut.xcore.g1 XIN body_noise length=2712
 xnoise_r2 xdut.xcore.g2 XOUT body_noise length=2712

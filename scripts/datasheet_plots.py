@@ -1,0 +1,159 @@
+"""Generates the datasheet's PNG plots in doc/ from the files that the sweep and start-up targets write in build/."""
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+DOC = ROOT / "doc"
+CORNERS = ["tt", "ss_0C", "ff_70C"]
+COLOURS = {"tt": "tab:blue", "ss_0C": "tab:green", "ff_70C": "tab:red"}
+SOURCE = "transistors, xo_core and xo_reg extracted"
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_table(path, columns, target):
+    """Rows of a CSV file as dicts, every asked column a number except corner."""
+    path = Path(path)
+    if not path.exists():
+        raise PlotError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is missing; "
+                        f"`make {target}` writes it")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
+        if missing:
+            raise PlotError(f"{path}: no column {', '.join(missing)} in the header {reader.fieldnames}")
+        rows = []
+        for number, row in enumerate(reader, 2):
+            parsed = {}
+            for column in columns:
+                if column == "corner":
+                    parsed[column] = row[column]
+                    continue
+                try:
+                    parsed[column] = float(row[column])
+                except (TypeError, ValueError):
+                    raise PlotError(f"{path}:{number}: {column} is {row[column]!r}, not a number") from None
+                if not math.isfinite(parsed[column]):
+                    raise PlotError(f"{path}:{number}: {column} is not finite")
+            rows.append(parsed)
+    if len(rows) < 2:
+        raise PlotError(f"{path}: {len(rows)} rows, a curve needs two")
+    return rows
+
+
+def by_corner(rows, x, y):
+    curves = {}
+    for row in rows:
+        curves.setdefault(row["corner"], []).append((row[x], row[y]))
+    missing = [corner for corner in CORNERS if corner not in curves]
+    if missing:
+        raise PlotError(f"no rows at {', '.join(missing)}")
+    return {corner: sorted(curves[corner]) for corner in CORNERS}
+
+
+def figure():
+    plot, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100, facecolor="white")
+    axes.set_facecolor("white")
+    axes.grid(True, color="0.85")
+    return plot, axes
+
+
+def save(plot, name):
+    path = DOC / name
+    plot.tight_layout()
+    plot.savefig(path, facecolor="white", metadata={"Software": None})
+    plt.close(plot)
+    print(f"datasheet_plots: wrote {path.relative_to(ROOT)}")
+
+
+def supply_plot():
+    rows = read_table(BUILD / "supply_sweep" / "supply_sweep.csv", ["corner", "vdd", "freq_low_ppm", "freq_high_ppm"],
+                      "supply-sweep")
+    plot, axes = figure()
+    for figure_name, style, start in (("freq_low_ppm", "-o", "0.3"), ("freq_high_ppm", "--s", "0.7")):
+        for corner, points in by_corner(rows, "vdd", figure_name).items():
+            axes.plot(*zip(*points), style, color=COLOURS[corner], label=f"{corner}, from {start} V")
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("frequency error (ppm)")
+    axes.set_title(f"Frequency against supply ({SOURCE})", fontsize=10)
+    axes.legend(fontsize=8, ncol=2)
+    save(plot, "frequency_supply.png")
+
+
+def negative_resistance_plot():
+    rows = read_table(BUILD / "crystal_table" / "c0_sweep.csv", ["corner", "c0_pf", "rneg_with_crystal_kohm"],
+                      "crystal-table")
+    plot, axes = figure()
+    for corner, points in by_corner(rows, "c0_pf", "rneg_with_crystal_kohm").items():
+        axes.plot(*zip(*points), "-o", color=COLOURS[corner], label=corner)
+    axes.axhline(350, color="black", linestyle=":", label="specification, 350 kohm")
+    axes.set_xlabel("crystal shunt capacitance C0 (pF)")
+    axes.set_ylabel("negative resistance with C0 (kohm)")
+    axes.set_title(f"Negative resistance at start-up bias ({SOURCE})", fontsize=10)
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=8)
+    save(plot, "negres_c0.png")
+
+
+def duty_plot():
+    rows = read_table(BUILD / "duty_sweep" / "duty_sweep.csv", ["corner", "amplitude_v", "duty_pct"], "duty-sweep")
+    plot, axes = figure()
+    for corner, points in by_corner(rows, "amplitude_v", "duty_pct").items():
+        axes.plot(*zip(*points), "-o", color=COLOURS[corner], label=corner)
+    for bar in (40, 60):
+        axes.axhline(bar, color="black", linestyle=":", label="specification, 40 to 60%" if bar == 40 else None)
+    axes.set_xlabel("amplitude on the pins (V peak differential)")
+    axes.set_ylabel("duty cycle of CLK (%)")
+    axes.set_title(f"Duty cycle against amplitude ({SOURCE})", fontsize=10)
+    axes.set_ylim(35, 65)
+    axes.legend(fontsize=8)
+    save(plot, "duty_amplitude.png")
+
+
+def envelope(path, target):
+    rows = read_table(path, ["time_s", "amplitude_v"], target)
+    return [row["time_s"] for row in rows], [row["amplitude_v"] for row in rows]
+
+
+def startup_plot():
+    transistor = envelope(BUILD / "startup_transistor" / "envelope.csv", "startup-transistor")
+    models = {corner: envelope(BUILD / "model" / corner / "envelope.csv", "startup-model") for corner in CORNERS}
+    plot, axes = figure()
+    axes.plot(*transistor, color="black", linewidth=1.5, label="tt, transistors (xo_core, xo_reg extracted)")
+    for corner, curve in models.items():
+        axes.plot(*curve, "--", color=COLOURS[corner], label=f"{corner}, model")
+    axes.set_xlabel("time after enable (s)")
+    axes.set_ylabel("amplitude (V peak differential)")
+    axes.set_title("Start-up envelope", fontsize=10)
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=8)
+    save(plot, "startup_envelope.png")
+
+
+PLOTS = {"supply": supply_plot, "c0": negative_resistance_plot, "duty": duty_plot, "startup": startup_plot}
+
+
+def main(names):
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown or not names:
+        sys.exit(f"usage: datasheet_plots.py {' '.join(PLOTS)} (one or more); unknown: {' '.join(unknown)}")
+    try:
+        for name in names:
+            PLOTS[name]()
+    except PlotError as error:
+        sys.exit(f"datasheet_plots: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
