@@ -86,8 +86,8 @@ def supply_plot():
             axes.plot(*zip(*points), style, color=COLOURS[corner], label=f"{corner}, from {start} V")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("frequency error (ppm)")
-    axes.set_title(f"Frequency against supply ({SOURCE})", fontsize=10)
-    axes.legend(fontsize=8, ncol=2)
+    axes.set_title(f"Frequency against supply ({SOURCE})", fontsize=9)
+    axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
     save(plot, "frequency_supply.png")
 
 
@@ -100,7 +100,7 @@ def negative_resistance_plot():
     axes.axhline(350, color="black", linestyle=":", label="specification, 350 kohm")
     axes.set_xlabel("crystal shunt capacitance C0 (pF)")
     axes.set_ylabel("negative resistance with C0 (kohm)")
-    axes.set_title(f"Negative resistance at start-up bias ({SOURCE})", fontsize=10)
+    axes.set_title(f"Negative resistance at start-up bias ({SOURCE})", fontsize=9)
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=8)
     save(plot, "negres_c0.png")
@@ -115,7 +115,7 @@ def duty_plot():
         axes.axhline(bar, color="black", linestyle=":", label="specification, 40 to 60%" if bar == 40 else None)
     axes.set_xlabel("amplitude on the pins (V peak differential)")
     axes.set_ylabel("duty cycle of CLK (%)")
-    axes.set_title(f"Duty cycle against amplitude ({SOURCE})", fontsize=10)
+    axes.set_title(f"Duty cycle against amplitude ({SOURCE})", fontsize=9)
     axes.set_ylim(35, 65)
     axes.legend(fontsize=8)
     save(plot, "duty_amplitude.png")
