@@ -35,19 +35,19 @@ iprobe XOUT XIN dc 0 ac 1
 * voltage-dependent value into a B source, which is noiseless, so each body gets
 * a noisy resistor of its value in a loop of its own, whose current a CCCS copies
 * across the body. Only the heads' few hundred ohms make noise otherwise.
-.param xhigh_width = {0.35 - 0.056 + 2*sw_polycd - 0.0672*0.34} body_noise=1
-.subckt body_noise a b length=1
+.param xhigh_width = {0.35 - 0.056 + 2*sw_polycd - 0.0672*0.34} body_gain=1
+.subckt body_thermal a b length=1
 rthermal n 0 {sw_sky130_fd_pr__res_xhigh_po_rs*(length - 0.0592)/xhigh_width}
 vthermal n 0 0
-fthermal a b vthermal {body_noise}
-.ends body_noise
-xnoise_r1 xdut.xcore.g1 XIN body_noise length=2712
-xnoise_r2 xdut.xcore.g2 XOUT body_noise length=2712
-xnoise_r3 xdut.xcore.tail_gate xdut.tail_ref body_noise length=2712
-xnoise_r4 xdut.xcore.s2 xdut.xcore.s1 body_noise length=542
-xnoise_r5 xdut.cm XIN body_noise length=5424
-xnoise_r6 xdut.cm XOUT body_noise length=5424
-xnoise_reg xdut.xreg.ref0 xdut.xreg.ref body_noise length=1736
+fthermal a b vthermal {body_gain}
+.ends body_thermal
+xnoise_r1 xdut.xcore.g1 XIN body_thermal length=2712
+xnoise_r2 xdut.xcore.g2 XOUT body_thermal length=2712
+xnoise_r3 xdut.xcore.tail_gate xdut.tail_ref body_thermal length=2712
+xnoise_r4 xdut.xcore.s2 xdut.xcore.s1 body_thermal length=542
+xnoise_r5 xdut.cm XIN body_thermal length=5424
+xnoise_r6 xdut.cm XOUT body_thermal length=5424
+xnoise_reg xdut.xreg.ref0 xdut.xreg.ref body_thermal length=1736
 
 .control
 set wr_singlescale

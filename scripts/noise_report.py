@@ -15,7 +15,8 @@ SCRIPT = "noise_report"
 BUILD = runs.ROOT / "build" / "noise"
 REPORT = runs.ROOT / "doc" / "noise.md"
 CORNERS = ["tt", "ss_0C", "ff_70C"]
-BODY = ["0", "1"]
+BODY = ["0.0", "1.0"]
+BALANCE_MV = 1.0
 
 # bench crystal
 CLOCK_HZ = 32768.0
@@ -55,16 +56,24 @@ def temperature_of(folder):
 def main():
     config = runs.derived_config(BUILD / "noise.toml", BENCH)
     record = runs.revision()
-    command, stdout = runs.simulate(SCRIPT, config, ["noise"], CORNERS, BUILD / "run", ["--at", "body_noise=0,1"])
-    values = runs.swept(SCRIPT, BUILD / "run", "noise", CORNERS, "body_noise", BODY)
+    command, stdout = runs.simulate(SCRIPT, config, ["noise"], CORNERS, BUILD / "run", ["--at", "body_gain=" + ",".join(BODY)])
+    values = runs.swept(SCRIPT, BUILD / "run", "noise", CORNERS, "body_gain", BODY)
 
-    def figure(corner, name, body="1"):
+    def figure(corner, name, body="1.0"):
         return runs.figure(SCRIPT, values, (corner, body), name)
+
+    # the squarer must have started on its balanced branch
+    for corner in CORNERS:
+        for body in BODY:
+            for bias in ("startup", "steady"):
+                offset = figure(corner, f"{bias}_squarer_offset_mv", body)
+                if abs(offset) > BALANCE_MV:
+                    runs.fail(SCRIPT, f"{corner}: the squarer sat {offset:.3g} mV off balance at {bias} bias")
 
     quality = 2 * math.pi * CLOCK_HZ * MOTIONAL_L / MOTIONAL_R
     floors = {}
     for corner in CORNERS:
-        temperature = temperature_of(BUILD / "run" / "spec" / "noise" / f"{corner}_body_noise_1")
+        temperature = temperature_of(BUILD / "run" / "spec" / "noise" / f"{corner}_body_gain_1.0")
         try:
             floors[corner] = thermal_floor_dbc(figure(corner, "drive_uw") * 1e-6, temperature)
         except MeasureError as error:
@@ -108,7 +117,7 @@ def main():
                  for corner in CORNERS]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     for name, label in (("total_uv", "total, without bodies (uV rms)"), ("edge_jitter_ns", "edge jitter, without bodies (ns rms)")):
-        cells = [f"{figure(corner, 'steady_' + name, '0'):.3g} | {figure(corner, 'startup_' + name, '0'):.3g}"
+        cells = [f"{figure(corner, 'steady_' + name, '0.0'):.3g} | {figure(corner, 'startup_' + name, '0.0'):.3g}"
                  for corner in CORNERS]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
 
