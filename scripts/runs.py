@@ -26,7 +26,7 @@ def git(*arguments):
 
 def revision():
     """Short commit and whether the worktree had changes, for the record of a run."""
-    return {"commit": git("rev-parse", "--short", "HEAD"), "dirty": bool(git("status", "--porcelain")),
+    return {"commit": git("rev-parse", "--short", "HEAD"), "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
             "date": datetime.date.today().isoformat()}
 
 
