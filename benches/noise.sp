@@ -26,7 +26,7 @@ rhold tail_hold xdut.xcore.tail_gate {hold_r}
 * the noise of one side. A nodeset starts the operating point on its balanced
 * branch, where it is while an edge is decided.
 .nodeset v(xdut.xsquarer.left)={squarer_guess} v(xdut.xsquarer.right)={squarer_guess}
-.param squarer_guess=1.3
+.param squarer_guess={vdd - 0.6}
 
 * input of every .noise run, across the pins
 iprobe XOUT XIN dc 0 ac 1
@@ -61,7 +61,9 @@ set tail_op = $&value
 let startup_tail_v = value
 let body_r1_mohm = 1e-6*@r.xnoise_r1.rthermal[resistance]
 let startup_squarer_offset_mv = 1000*(v(xdut.xsquarer.left) - v(xdut.xsquarer.right))
-print startup_tail_v body_r1_mohm startup_squarer_offset_mv v(xdut.xsquarer.left)
+let value = v(xdut.xsquarer.left)
+set squarer_level = $&value
+print startup_tail_v body_r1_mohm startup_squarer_offset_mv
 noise v(XIN,XOUT) iprobe dec 20 1 1g
 setplot previous
 wrdata startup_pins.txt onoise_spectrum inoise_spectrum
@@ -97,7 +99,10 @@ let drive_uw = 1e6*drive_w
 print steady_tail_v steady_amplitude_v drive_uw
 
 * steady bias held, the motional arm open again. A save list leaves .noise nothing to write.
+* The nodeset takes the squarer's balanced level from the first operating point,
+* because from a rougher guess the comparator latches at the slow and fast corners.
 delete all
+alterparam squarer_guess = $squarer_level
 let value = cal_tail
 alterparam tail_hold = $&value
 alterparam hold_r = 1
