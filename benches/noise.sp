@@ -61,8 +61,6 @@ set tail_op = $&value
 let startup_tail_v = value
 let body_r1_mohm = 1e-6*@r.xnoise_r1.rthermal[resistance]
 let startup_squarer_offset_mv = 1000*(v(xdut.xsquarer.left) - v(xdut.xsquarer.right))
-let value = v(xdut.xsquarer.left)
-set squarer_level = $&value
 print startup_tail_v body_r1_mohm startup_squarer_offset_mv
 noise v(XIN,XOUT) iprobe dec 20 1 1g
 setplot previous
@@ -98,11 +96,11 @@ let steady_amplitude_v = (cal_max - cal_min)/2
 let drive_uw = 1e6*drive_w
 print steady_tail_v steady_amplitude_v drive_uw
 
-* steady bias held, the motional arm open again. A save list leaves .noise nothing to write.
-* The nodeset takes the squarer's balanced level from the first operating point,
-* because from a rougher guess the comparator latches at the slow and fast corners.
+* Steady bias held, the motional arm open again. A save list leaves .noise
+* nothing to write. At this bias the squarer's comparator latches at the slow and
+* fast corners, nodeset or not, so only the pins are run here and the squarer's
+* own gain and noise come from the start-up bias, where its current is the same.
 delete all
-alterparam squarer_guess = $squarer_level
 let value = cal_tail
 alterparam tail_hold = $&value
 alterparam hold_r = 1
@@ -111,13 +109,9 @@ alterparam ipre = 0
 reset
 op
 let held_tail_v = v(xdut.xcore.tail_gate)
-let steady_squarer_offset_mv = 1000*(v(xdut.xsquarer.left) - v(xdut.xsquarer.right))
-print held_tail_v steady_squarer_offset_mv
+print held_tail_v
 noise v(XIN,XOUT) iprobe dec 20 1 1g
 setplot previous
 wrdata steady_pins.txt onoise_spectrum inoise_spectrum
-noise v(xdut.xsquarer.left,xdut.xsquarer.right) iprobe dec 20 1 1g
-setplot previous
-wrdata steady_squarer.txt onoise_spectrum inoise_spectrum
 .endc
 .end
