@@ -15,6 +15,7 @@ BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_0C", "ff_70C"]
 COLOURS = {"tt": "tab:blue", "ss_0C": "tab:green", "ff_70C": "tab:red"}
+MARKERS = {"tt": "o", "ss_0C": "s", "ff_70C": "^"}
 SOURCE = "transistors, xo_core and xo_reg extracted"
 
 
@@ -96,7 +97,7 @@ def negative_resistance_plot():
                       "crystal-table")
     plot, axes = figure()
     for corner, points in by_corner(rows, "c0_pf", "rneg_with_crystal_kohm").items():
-        axes.plot(*zip(*points), "-o", color=COLOURS[corner], label=corner)
+        axes.plot(*zip(*points), "-", marker=MARKERS[corner], color=COLOURS[corner], label=corner)
     axes.axhline(350, color="black", linestyle=":", label="specification, 350 kohm")
     axes.set_xlabel("crystal shunt capacitance C0 (pF)")
     axes.set_ylabel("negative resistance with C0 (kohm)")
@@ -110,7 +111,7 @@ def duty_plot():
     rows = read_table(BUILD / "duty_sweep" / "duty_sweep.csv", ["corner", "amplitude_v", "duty_pct"], "duty-sweep")
     plot, axes = figure()
     for corner, points in by_corner(rows, "amplitude_v", "duty_pct").items():
-        axes.plot(*zip(*points), "-o", color=COLOURS[corner], label=corner)
+        axes.plot(*zip(*points), "-", marker=MARKERS[corner], fillstyle="none", color=COLOURS[corner], label=corner)
     for bar in (40, 60):
         axes.axhline(bar, color="black", linestyle=":", label="specification, 40 to 60%" if bar == 40 else None)
     axes.set_xlabel("amplitude on the pins (V peak differential)")
