@@ -12,7 +12,7 @@ import runs
 CORNERS = ["tt", "ss_0C", "ff_70C"]
 SUPPLY_LINE = re.compile(r"^\.param vdd=([0-9.eE+-]+)\s*$", re.MULTILINE)
 
-# name: bench, parameter, values, printed figures with their column labels, target, title
+# bench, parameter, values, printed figures with their column labels, and the words of the record
 SWEEPS = {
     "supply": {
         "bench": "steady",
@@ -21,6 +21,7 @@ SWEEPS = {
         "figures": [("freq_low_ppm", "frequency from 0.3 V (ppm)"), ("freq_high_ppm", "frequency from 0.7 V (ppm)"),
                     ("idd_ua", "supply (uA)")],
         "label": "VDD (V)",
+        "beyond": "each corner's own supply",
         "title": "Frequency against supply",
         "about": "The steady bench starts two 100-cycle runs at 0.3 V and 0.7 V peak differential and gives the "
                  "frequency error of each against 32.768 kHz, fitted through the pin crossings of its last 50 cycles "
@@ -33,6 +34,7 @@ SWEEPS = {
         "values": ["0.15", "0.3", "0.45", "0.6", "0.75"],
         "figures": [("duty_pct", "duty cycle (%)")],
         "label": "amplitude (V)",
+        "beyond": "the bench's own 0.3 V",
         "title": "Duty cycle against amplitude",
         "about": "The duty bench presets the crystal's motional current and the tail filter for a peak differential "
                  "amplitude on the pins and takes the duty cycle of CLK over cycles 4 to 8 at a step of T/1000. The "
@@ -101,8 +103,7 @@ def main(name, cores):
             shifts = [result[corner, values[-1]][figure] - result[corner, values[0]][figure]
                       for figure in ("freq_low_ppm", "freq_high_ppm")]
             lines.append(f"| {corner} | {shifts[0]:.3g} | {shifts[1]:.3g} |")
-    lines += ["", "Rows that signoff reported as not met somewhere in the sweep, which goes beyond the corners' own "
-              f"{'supplies' if parameter == 'vdd' else 'amplitude'}:", "",
+    lines += ["", f"Rows that signoff reported as not met somewhere in the sweep, which goes beyond {sweep['beyond']}:", "",
               *([f"- {line}" for line in runs.missed_rows(stdout)] or ["- none"])]
     report.write_text("\n".join(lines) + "\n")
     print(f"{script}: wrote {report.relative_to(runs.ROOT)} and {table.relative_to(runs.ROOT)}")
