@@ -25,8 +25,12 @@ def git(*arguments):
 
 
 def revision():
-    """Short commit and whether the worktree had changes, for the record of a run."""
-    return {"commit": git("rev-parse", "--short", "HEAD"), "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
+    """Short commit and whether the worktree had changes, for the record of a run.
+
+    The generated records and plots in doc/ bear on no run, so changes there are left out.
+    """
+    changes = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc")
+    return {"commit": git("rev-parse", "--short", "HEAD"), "dirty": bool(changes),
             "date": datetime.date.today().isoformat()}
 
 
