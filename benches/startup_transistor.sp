@@ -11,7 +11,6 @@ xq XIN XOUT crystal ipre={ipre}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(XIN) v(XOUT) v(xdut.xcore.tail_gate)
 let kick = kick_v
 let stop = stop_s
 
@@ -30,7 +29,10 @@ alterparam ipre = $&value
 let ipre_a = value
 print ipre_a
 
+* The save list goes after reset, which clears it. Without one, every node is
+* kept, over 12 GB by mid-run.
 reset
+save v(XIN) v(XOUT) v(xdut.xcore.tail_gate)
 tran 152.6n $&stop 0 152.6n
 wrdata startup.txt v(XIN) v(XOUT) v(xdut.xcore.tail_gate)
 .endc
