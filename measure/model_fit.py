@@ -8,6 +8,7 @@ from scipy.optimize import least_squares
 from scipy.special import i0e
 
 from measure.errors import MeasureError
+from measure.waveform import read_wrdata
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NODES = ["d1", "d2", "g1", "g2", "s1", "s2", "cm"]
@@ -21,30 +22,7 @@ def thermal_voltage(temp_c):
 
 def read_table(path, scale, columns, min_points=2):
     """Read an ngspice wrdata table whose first column is `scale`, keyed by the names asked for."""
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    names = [name.lower() for name in lines[0].split()]
-    if names[0] != scale:
-        raise MeasureError(f"{path}: header starts with {names[0]!r}, not {scale!r}")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: cannot be parsed ({error})") from None
-    if data.ndim != 2 or data.shape[0] < min_points or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {len(lines) - 1} rows of {len(names)} columns expected, at least {min_points}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    table = {scale: data[:, 0]}
-    for column in columns:
-        if column.lower() not in names:
-            raise MeasureError(f"{path}: no column {column!r}")
-        table[column] = data[:, names.index(column.lower())]
-    return table
+    return read_wrdata(path, columns, min_points, scale)
 
 
 def read_admittance_column(path):
