@@ -82,10 +82,13 @@ squarer-tb: build/xschem/xo_squarer.spice
 		".temp $$1" ".param supply=$$2" ".param common=$$3" > build/blocks/corner.spice
 	cd build/blocks && ngspice -b $(abspath benches/blocks/xo_squarer_tb.sp) | tee xo_squarer_tb.log | grep RESULT
 
-# the model bench at one corner; its envelope is kept for the datasheet's plot
+# the model bench at one corner; its envelope is kept for the datasheet's plot.
+# KICK_MV=50 starts it as the transistor run does, into build/model/CORNER_50mv.
+KICK_MV ?= 1
+MODEL_RUN := build/model/$(CORNER)$(if $(filter-out 1,$(KICK_MV)),_$(KICK_MV)mv)
 startup-model: netlist layout $(VENV)/done
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)/run
-	cp build/model/$(CORNER)/run/spec/model/$(CORNER)/envelope.csv build/model/$(CORNER)/envelope.csv
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)/run $(if $(filter-out 1,$(KICK_MV)),--at kick_mv=$(KICK_MV))
+	cp $(MODEL_RUN)/run/spec/model/$(CORNER)*/envelope.csv $(MODEL_RUN)/envelope.csv
 
 clean:
 	rm -rf build

@@ -214,6 +214,9 @@ if __name__ == "__main__":
     corner_supply = float(os.environ["SIGNOFF_VDD"])
     iref_na = float(os.environ.get("SIGNOFF_IREF_NA", "20"))
 
+    # the specification's 1 mV kick, unless a comparison with a transistor run asks for another
+    kick = KICK_A * float(os.environ.get("SIGNOFF_KICK_MV", "1"))
+
     osdi_path = run / "xo32k_model.osdi"
     subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi_path)], check=True, capture_output=True, timeout=300)
 
@@ -240,7 +243,7 @@ if __name__ == "__main__":
     print(f"negres_with_crystal_error_pct = {100 * abs(model_crystal_kohm / crystal_kohm - 1):.6g}")
 
     # start-up from enable and the 1 mV kick, at the corner's supply
-    amplitude, frequency, envelope = run_until_settled(folder, KICK_A)
+    amplitude, frequency, envelope = run_until_settled(folder, kick)
     time, level = envelope["time"], envelope["envelope"]
     t90 = time_to_fraction(time, level, 0.9, final_window=0.05)
     print(f"t90_s = {t90:.6g}")

@@ -11,6 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import final_mean, growth_rate_per_s  # noqa: E402
 BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_0C", "ff_70C"]
@@ -130,16 +133,25 @@ def envelope(path, target):
 def startup_plot():
     transistor = envelope(BUILD / "startup_transistor" / "envelope.csv", "startup-transistor")
     models = {corner: envelope(BUILD / "model" / corner / "envelope.csv", "startup-model") for corner in CORNERS}
+    same_kick = envelope(BUILD / "model" / "tt_50mv" / "envelope.csv", "startup-model CORNER=tt KICK_MV=50")
     plot, axes = figure()
-    axes.plot(*transistor, color="black", linewidth=1.5, label="tt, transistors (xo_core, xo_reg extracted)")
+    axes.plot(*transistor, color="black", linewidth=2.0, label="tt, transistors from 50 mV (xo_core, xo_reg extracted)")
+    axes.plot(*same_kick, ":", color=COLOURS["tt"], linewidth=2.0, label="tt, model from 50 mV")
     for corner, curve in models.items():
-        axes.plot(*curve, "--", color=COLOURS[corner], label=f"{corner}, model")
+        axes.plot(*curve, "--", color=COLOURS[corner], label=f"{corner}, model from 1 mV")
     axes.set_xlabel("time after enable (s)")
     axes.set_ylabel("amplitude (V peak differential)")
     axes.set_title("Start-up envelope", fontsize=10)
-    axes.set_ylim(bottom=0)
-    axes.legend(fontsize=8)
+    axes.set_yscale("log")
+    axes.set_ylim(5e-4, 1)
+    axes.legend(fontsize=8, loc="lower right")
     save(plot, "startup_envelope.png")
+
+    # growth from the kick and the settled amplitude, transistors against the model from the same kick
+    for name, (times, amplitudes) in (("transistors", transistor), ("model", same_kick)):
+        rate = growth_rate_per_s(times, amplitudes, 0.002, 0.020)
+        settled = final_mean(times, amplitudes, 0.05)
+        print(f"datasheet_plots: tt from 50 mV, {name}: growth {rate:.4g} per s over 2 to 20 ms, settled {settled:.4g} V")
 
 
 PLOTS = {"supply": supply_plot, "c0": negative_resistance_plot, "duty": duty_plot, "startup": startup_plot}
