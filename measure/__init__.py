@@ -9,7 +9,7 @@ from measure.frequency import (NOMINAL_HZ, crossings, error_ppm, fitted_frequenc
                                referenced_frequency_hz, same_cycle_count)
 from measure.noise import (additive_phase_noise_dbc, bandwidth_hz, edge_jitter_s, integrated_rms,
                            thermal_floor_dbc, value_at)
-from measure.startup import (final_change_pct, final_mean, growth_rate_per_s, time_to_level,
+from measure.startup import (exponential_fit, final_change_pct, final_mean, growth_rate_per_s, time_to_level,
                              trapezoidal_ratio)
 from measure.supply import charge_spread, cycle_charges
 from measure.waveform import read_wrdata
@@ -29,6 +29,7 @@ __all__ = [
     "envelope_decay_pct",
     "envelope_growth_pct",
     "error_ppm",
+    "exponential_fit",
     "fitted_frequency_hz",
     "farthest_from",
     "final_change_pct",

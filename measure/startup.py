@@ -17,12 +17,17 @@ def _inside(times, amplitudes, start, stop, least=3):
     return times[inside], amplitudes[inside]
 
 
-def growth_rate_per_s(times, amplitudes, start, stop):
-    """Rate of an exponential fitted to the envelope between start and stop, positive for growth."""
+def exponential_fit(times, amplitudes, start, stop):
+    """Rate (positive for growth) and amplitude at time zero of an exponential fitted between start and stop."""
     times, amplitudes = _inside(times, amplitudes, start, stop)
     if np.any(amplitudes <= 0):
         raise MeasureError("an amplitude is not positive, so its logarithm can't be fitted")
-    return float(np.polyfit(times, np.log(amplitudes), 1)[0])
+    rate, offset = np.polyfit(times, np.log(amplitudes), 1)
+    return float(rate), float(np.exp(offset))
+
+
+def growth_rate_per_s(times, amplitudes, start, stop):
+    return exponential_fit(times, amplitudes, start, stop)[0]
 
 
 def final_mean(times, amplitudes, span):

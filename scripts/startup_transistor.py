@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import runs
-from measure import (MeasureError, cycle_amplitudes, error_ppm, final_change_pct, final_mean, fitted_frequency_hz,
-                     growth_rate_per_s, read_wrdata, time_to_level, trapezoidal_ratio)
+from measure import (MeasureError, cycle_amplitudes, error_ppm, exponential_fit, final_change_pct, final_mean,
+                     fitted_frequency_hz, read_wrdata, time_to_level, trapezoidal_ratio)
 
 SCRIPT = "startup_transistor"
 BUILD = runs.ROOT / "build" / "startup_transistor"
@@ -59,7 +59,7 @@ def report():
         centres, amplitudes = cycle_amplitudes(time, pins)
 
         end = float(time[-1])
-        growth = growth_rate_per_s(centres, amplitudes, *GROWTH)
+        growth, kick_v = exponential_fit(centres, amplitudes, *GROWTH)
         settled = final_mean(centres, amplitudes, SETTLED)
         change = final_change_pct(centres, amplitudes, SETTLE_CHECK, SETTLE_AVERAGE)
         last = centres >= end - SETTLE_CHECK
@@ -80,7 +80,6 @@ def report():
         writer.writerows((f"{centre:.9g}", f"{amplitude:.6g}") for centre, amplitude in zip(centres, amplitudes))
 
     settled_ok = abs(change) < SETTLE_LIMIT_PCT
-    kick_v = float(amplitudes[0])
     from_specified = t90 + math.log(kick_v / SPECIFIED_KICK_V) / growth
     lines = [
         "# Start-up on transistors",
@@ -98,10 +97,12 @@ def report():
         "",
         "| Figure | Value |",
         "|---|---|",
-        f"| amplitude of the first whole cycle | {kick_v * 1e3:.1f} mV |",
         f"| growth rate, exponential fitted from {GROWTH[0] * 1e3:.0f} to {GROWTH[1] * 1e3:.0f} ms | {growth:.1f} per s |",
+        f"| amplitude at enable, from the same fit | {kick_v * 1e3:.1f} mV |",
+        f"| amplitude of the first whole cycle, as the preset settles | {amplitudes[0] * 1e3:.1f} mV |",
         f"| time to 90% of the settled amplitude | {t90 * 1e3:.0f} ms |",
-        f"| the same from the specification's 1 mV kick, adding ln({kick_v * 1e3:.1f} mV / 1 mV) at the fitted rate "
+        f"| the same from the specification's 1 mV kick, adding ln({kick_v * 1e3:.1f} mV / 1 mV) at the fitted rate, "
+        "an extrapolation "
         f"| {from_specified * 1e3:.0f} ms |",
         f"| settled amplitude, mean of the last {SETTLED * 1e3:.0f} ms | {settled:.4f} V |",
         f"| change of the envelope over the last {SETTLE_CHECK:.1f} s, {SETTLE_AVERAGE * 1e3:.0f} ms means at each "

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import (MeasureError, final_change_pct, final_mean, fitted_frequency_hz, growth_rate_per_s,
+from measure import (MeasureError, exponential_fit, final_change_pct, final_mean, fitted_frequency_hz, growth_rate_per_s,
                      time_to_level, trapezoidal_ratio)
 
 PERIOD = 1 / 32768
@@ -22,6 +22,18 @@ def test_growth_rate_of_an_exponential():
 
     assert growth_rate_per_s(times, amplitudes, 0, 0.02) == pytest.approx(38.6, rel=1e-9)
     assert growth_rate_per_s(times, amplitudes[::-1], 0, 0.02) == pytest.approx(-38.6, rel=1e-9)
+
+
+def test_fit_gives_the_start_of_the_exponential():
+    # a first cycle off the curve, as the preset settles, is outside the window
+    times = np.arange(600) * PERIOD
+    amplitudes = 0.05 * np.exp(38.6 * times)
+    amplitudes[0] = 0.0589
+
+    rate, start = exponential_fit(times, amplitudes, 1e-3, 0.02)
+
+    assert rate == pytest.approx(38.6, rel=1e-9)
+    assert start == pytest.approx(0.05, rel=1e-9)
 
 
 def test_growth_rate_window_holds_enough_cycles():
