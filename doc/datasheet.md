@@ -12,7 +12,7 @@ The core is designed for a tuning fork of 70 kohm ESR, 3 fF motional capacitance
 | 1.5 | 136 | 115 | 143 | 115 |
 | 2.0 | 112 | 99 | 112 | 99 |
 
-The bench crystal (70 kohm, 1.5 pF) therefore starts with a margin of 8.2 at the weakest corner, ss_0C. The curve below runs C0 from 0.5 to 3.0 pF. The negative resistance with C0 stays above the specification's 350 kohm up to 3.0 pF at every corner. It falls fastest at ff_70C, which is the lowest corner beyond 2 pF. With the reference 20% low the ss_0C figure falls to 312 kohm at 3.0 pF.
+The bench crystal (70 kohm, 1.5 pF) therefore starts with a margin of 8.2 at the weakest corner, ss_0C. The curve below runs C0 from 0.5 to 3.0 pF. The negative resistance with C0 stays above the specification's 350 kohm up to 3.0 pF at every corner. It falls fastest at ff_70C, which becomes the weakest corner at 3.0 pF. With the reference 20% low the ss_0C figure falls to 312 kohm at 3.0 pF.
 
 ![Negative resistance with C0 against C0 at tt, ss_0C and ff_70C](negres_c0.png)
 
@@ -39,12 +39,12 @@ The macro takes 20 nA into IREF. Every binding row holds with the reference 20% 
 | IREF (nA) | ss_0C, -R with C0 (kohm) | ss_0C supply (uA) | ff_70C, -R with C0 (kohm) | ff_70C supply (uA) | tt, -R with C0 (kohm) |
 |---|---|---|---|---|---|
 | 16 | 466 | 0.350 | 578 | 0.367 | 546 |
-| 20 | 577 | | 713 | | 678 |
+| 20 | 577 | 0.446 | 713 | 0.465 | 678 |
 | 24 | 685 | 0.537 | 835 | 0.564 | 806 |
 
 The supply current follows the reference at 23.3 nA per nA at ss_0C and 24.6 nA per nA at ff_70C, because the core's start-up tail and the squarer's bias are mirrored from it. At ff_70C with 24 nA the supply current is 0.564 uA, above the 0.5 uA stretch goal but well within the specification's 0.8 uA, which is judged at tt.
 
-Source: the crossing runs ss_0C_iref16, ss_0C_iref24, ff_70C_iref16 and ff_70C_iref24 from `make crossings` at commit e02b27a (record: Crossing runs), and the rows negative_resistance_with_crystal_reference and negative_resistance_with_crystal at tt from `make check` at commit 9609d24 (gomquartzpierce, section Results). Extracted xo_core and xo_reg in both.
+Source: the crossing runs ss_0C_iref16, ss_0C_iref24, ff_70C_iref16 and ff_70C_iref24 from `make crossings` at commit e02b27a (record: Crossing runs), the rows negative_resistance_with_crystal_reference and negative_resistance_with_crystal from `make check` at commit 9609d24 (gomquartzpierce, section Results), and the supply at 20 nA from `make supply-sweep` at commit 93b0432 at the corner's own supply. Extracted xo_core and xo_reg in all three.
 
 ## Frequency against supply
 
@@ -77,7 +77,7 @@ The duty cycle of CLK barely moves with the amplitude on the pins. From 0.15 to 
 | 0.6 | 50.56 | 50.67 | 50.31 |
 | 0.75 | 50.52 | 50.69 | 50.43 |
 
-The small excess over 50% does not shrink as the amplitude grows, so it is not an input offset, which would move each edge by asin(Vos/A)/pi of a period. It fits a difference of 0.1 to 0.2 us between the squarer's rise and fall delays. Mismatch matters more than amplitude. At 0.3 V the 30 mismatch samples at tt range from 47.96% to 52.81%, and the steady bench's two runs give 50.65%, 50.80% and 50.47% at tt, ss_0C and ff_70C, all against the specification's 40 to 60%.
+The small excess over 50% does not shrink as the amplitude grows, so it is not an input offset, which would move each edge by asin(Vos/A)/pi of a period. It fits a difference of 0.07 to 0.22 us between the squarer's rise and fall delays. Mismatch matters more than amplitude. At 0.3 V the 30 mismatch samples at tt range from 47.96% to 52.81%, and the steady bench's two runs give 50.65%, 50.80% and 50.47% at tt, ss_0C and ff_70C, all against the specification's 40 to 60%.
 
 ![Duty cycle of CLK against amplitude at tt, ss_0C and ff_70C](duty_amplitude.png)
 
