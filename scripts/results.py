@@ -123,7 +123,9 @@ def write_between(path, lines):
 
 def main():
     configs = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    # the commit of the run, when its build folder was copied from a clean clone
+    commit = sys.argv[1] if len(sys.argv) > 1 else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     preface = (f"From `make check` (`signoff run` on every configuration in signoff/) at commit {commit}, "
                f"written on {datetime.date.today().isoformat()}. In xo32k, xo_core and xo_reg are their extracted "
                "layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty "

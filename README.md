@@ -43,9 +43,9 @@ The frequency error is the end farther from zero of two 100-cycle runs that brac
 
 <!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
 
-From `make check` (`signoff run` on every configuration in signoff/) at commit 9609d24, written on 2026-12-23. In xo32k, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+From `make check` (`signoff run` on every configuration in signoff/) at commit 6e4350f, written on 2026-12-23. In xo32k, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
 
-**xo32k** (verdict OPEN, xo_core and xo_reg extracted, the other blocks schematic)
+**xo32k** (verdict PASS, xo_core and xo_reg extracted, the other blocks schematic)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
@@ -59,21 +59,21 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 9
 | drive_power | at most 0.1 uW | 0.04984 | 0.06099 | 0.04011 | pass |
 | duty_cycle | 40 to 60 % | 50.65 | 50.8 | 50.47 | pass |
 | duty_cycle_mismatch | 40 to 60 % | 47.96 to 52.81 (30 samples) |  |  | pass |
-| startup_time | at most 1.5 s |  |  |  | pending |
-| startup_settling | at most 5 % |  |  |  | pending |
-| model_agreement | at most 10 % |  |  |  | pending |
+| startup_time | at most 1.5 s | 0.3289 | 0.3934 | 0.3051 | pass |
+| startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass |
+| model_agreement | at most 10 % | 1.595 |  |  | pass |
 | core_stability | at most 10 % | 8.032e-05 | 6.35e-07 | 0.007853 | pass |
 | common_mode_stability | at most 25 % | 0.9675 | 0.9194 | 1.078 | pass |
 | power_up_start | at least 1 % | 12.73 | 11.54 | 13.27 | pass |
 | supply_current_stretch | at most 0.5 uA | 0.4575 |  |  | stretch, gates nothing |
-| supply_shift | at most 2 ppm |  |  |  | stretch, not built |
-| logic_bench | at most 0 |  |  |  | pending |
-| logic_reset | at most 0 |  |  |  | pending |
-| logic_routed | at most 0 |  |  |  | pending |
-| logic_setup_slow | at least 0 ns |  |  |  | pending |
-| logic_hold_slow | at least 0 ns |  |  |  | pending |
-| logic_setup_fast | at least 0 ns |  |  |  | pending |
-| logic_hold_fast | at least 0 ns |  |  |  | pending |
+| supply_shift | at most 2 ppm | 0.0107 | 0.4804 | 1.103 | stretch, gates nothing |
+| logic_bench | at most 0 | 0 |  |  | pass |
+| logic_reset | at most 0 | 0 |  |  | pass |
+| logic_routed | at most 0 | 0 |  |  | pass |
+| logic_setup_slow | at least 0 ns | 2.441e+04 |  |  | pass |
+| logic_hold_slow | at least 0 ns | 0.9559 |  |  | pass |
+| logic_setup_fast | at least 0 ns | 2.441e+04 |  |  | pass |
+| logic_hold_fast | at least 0 ns | 0.2949 |  |  | pass |
 | disabled_current | at most 10 nA | 0.1123 | 0.06625 | 4.111 | pass |
 | disabled_clock | -0.1 to 0.18 V | 4.672e-09 | 3.271e-09 | 3.588e-08 | pass |
 | amplitude_grows_mismatch | at least 0 % | 0.7199 to 1.004 (10 samples) |  |  | pass |
@@ -106,6 +106,8 @@ make check      # the measurement tests, then the whole sign-off
 
 `make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws xo_core and xo_reg into build/layout, and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
 
+The datasheet's records are made outside CI and committed with the runs named: `make crystal-table`, `make supply-sweep`, `make duty-sweep` and `make noise` write doc/crystal_table.md, doc/supply_sweep.md, doc/duty_sweep.md and doc/noise.md, and `make startup-transistor` runs the whole macro on transistors from a 50 mV kick to its settled amplitude (about 90 minutes on one core) and writes doc/startup_transistor.md. `make datasheet-plots` and `make startup-plot` draw the curves from those records and from `make startup-model` at each corner (and `CORNER=tt KICK_MV=50`). `make schematic-png` draws the leaf schematics with xschem under xvfb-run and ImageMagick, and `make xo_ctrl-png` draws xo_ctrl from the last `make flow`.
+
 ## Tools
 
 | Tool | Use |
@@ -119,7 +121,7 @@ make check      # the measurement tests, then the whole sign-off
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | Icarus Verilog, Yosys | xo_ctrl's logic bench, and the netlist of its reset test |
 | OpenROAD-flow-scripts in $FLOW_HOME | places and routes xo_ctrl on sky130hd, and times it at its slow and fast corners |
-| Python 3 with venv | measurement code and the model's fit; numpy, scipy and pytest come from PyPI into build/venv (requirements.txt) |
+| Python 3 with venv | measurement code and the model's fit; numpy, scipy, pytest and matplotlib come from PyPI into build/venv (requirements.txt) |
 
 ## Layout of the repository
 

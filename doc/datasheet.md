@@ -1,8 +1,238 @@
 # gomquartzpierce datasheet
 
-Every figure below comes from ngspice on transistors. Unless a section says otherwise, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. Each section names the run behind its figures and the generated record that holds the full set.
+gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It drives an off-chip quartz tuning fork as a balanced Pierce oscillator and delivers a CMOS clock (CLK) and a flag (READY) that tells the system when the clock can be used. At typical it draws about 0.46 uA from VDD with a start-up margin of five on the bench crystal (70 kohm ESR, 3 fF, 1.5 pF, cut for a 6 pF load).
+
+An NMOS pair in weak inversion drives the crystal, which floats between the two drains (XIN and XOUT). Each drain drives the opposite gate through a MIM capacitor Cc, and each gate is biased from its own drain through 20 Mohm of res_xhigh_po. The tail is split in two halves joined by Cs (9.5 pF) in parallel with Rs (4 Mohm). At 32.768 kHz that source coupling gives the phase lead that keeps the negative resistance well above 350 kohm with the crystal's own shunt capacitance across the pins, and at low frequency it degenerates the pair so that it can't latch or relax. An amplitude regulator trims the tail once the oscillation has grown, a hysteretic comparator squares the pin signal into CLK, and a counter raises READY 0.5 s after enable.
+
+## Block diagram
+
+```
+   IREF (20 nA in)    EN
+        |              |
+   +----v--------------v----+   nb, pb, en_b to every block
+   |         xo_bias        |
+   +-----------+------------+
+               | tail_ref, 10 nA base
+               v
+        +-------------+   boost, up to 11 nA   +-------------+
+        |   xo_core   |<-----------------------|   xo_reg    |
+        | pair, loads,|----------- cm -------->|  detector,  |
+        | split tail  |                        |  comparator |
+        +--+-------+--+                        +--+-------+--+
+           |       |                              |       |
+   XIN o---+-------|------------------------------+       |     +-------------+    +---------+
+           |       |                                      |     | xo_squarer  |    | xo_ctrl |
+   XOUT o----------+--------------------------------------+     | comparator, |--->| 14-bit  |--> READY
+           |       |                    (XIN and XOUT also ---> | hd buffer   |    | counter |
+        xo_load: 12 pF on each pin       drive xo_squarer)      +------+------+    +---------+
+        crystal off chip between XIN and XOUT                          +--> CLK
+```
+
+| Block | Contents | View |
+|---|---|---|
+| xo_core | pair M1 and M2 (10/1), loads M3 and M4 (2/20), gate bias 20 Mohm, Cc 2.1 pF, split tail M5a and M5b (8 units each) with Cs and Rs, common-mode averaging (2 x 40 Mohm with 1.1 pF bypass) and follower, tail mirror M6 with Rf and Cf | drawn, extracted |
+| xo_reg | detector followers on XIN and XOUT with a 2 pF hold capacitor, reference followers on cm with an offset resistor, comparator pair and boost mirror, EN switches | drawn, extracted |
+| xo_bias | IREF diode, mirrors for the tail reference (10 nA), the sinks and the loads, EN switches | schematic |
+| xo_squarer | hysteretic NMOS comparator, current-starved inverter, sky130_fd_sc_hd__buf_2 | schematic |
+| xo_load | 12 pF of cap_mim_m3_1 on each pin | schematic |
+| xo_ctrl | reset synchroniser and 14-bit counter for READY | RTL, placed and routed on sky130hd |
+
+The leaf schematics, as drawn in xschem:
+
+![xo_core](xo_core_schematic.png)
+
+![xo_reg](xo_reg_schematic.png)
+
+![xo_bias](xo_bias_schematic.png)
+
+![xo_squarer](xo_squarer_schematic.png)
+
+![xo_load](xo_load_schematic.png)
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| XIN, XOUT | analog | crystal pins. Each carries 12 pF on chip, and the crystal sees about 6 pF plus half the board capacitance. |
+| IREF | analog input | 20 nA reference current sourced into the pin (16 to 24 nA, see Reference current) |
+| EN | input | enable, 1.8 V CMOS, high to run. EN is also the only reset of xo_ctrl, whose flip-flops power up in any state. The power-on reset must hold EN low until VDD has settled, and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. |
+| CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2, held low while EN is low |
+| READY | output | high once CLK is valid. It rises on the 16386th rising edge of CLK after EN rises and falls with EN at once. |
+
+## Operation
+
+When EN rises, xo_bias turns on the mirrors and the tail gate charges through Rf and Cf in about 0.4 ms. The hold capacitor of the regulator starts discharged, so the tail starts at its full start-up bias of about 180 nA a side at tt (about 22.5 nA of reference, the 10 nA base of xo_bias plus the regulator's boost, mirrored eight times into each half). The oscillation then grows from whatever disturbance the crystal sees. The benches assume a 1 mV differential kick, because simulated devices are silent, and at the start-up bias the envelope grows by about 38 per second at tt. As the amplitude grows, the detector's hold node rises and the comparator takes the boost away, until the tail holds the amplitude near 0.48 V peak differential.
+
+xo_ctrl holds READY low while EN is low. On the release of EN a two-stage synchroniser lets a 14-bit counter run on CLK, and READY rises on the 16386th rising edge after EN rises (2 edges of synchroniser and 16384 counted, 0.5 s). The model puts 90% of the final amplitude at 0.31 to 0.39 s over the corners, so READY comes 0.11 to 0.19 s after that.
+
+CLK must be used only while READY is high. EN cuts CLK at once, and it can leave one short pulse when it falls soon after an edge. The first pulses after enable can also be short while the amplitude is still below the squarer's hysteresis. READY falls in the same instant as EN and rises only on a clock edge, so READY qualifies CLK. A supply dip that stops the crystal while EN stays high would leave READY high, which is why the brown-out reset must pull EN low.
+
+With EN low, every branch of xo_bias is off, the tail gate is pulled to VSS, the regulator's followers lose their drain supply and its hold capacitor is discharged, and CLK is held low. The macro then draws leakage only (see Standby).
+
+## From the SiGe FBAR oscillator
+
+The balanced form comes from the SiGe BiCMOS oscillators around an above-IC FBAR in "Design of 5 GHz WLAN circuits with integrated BAW-FBAR resonators" (chapter 4, section 4.1.2, and chapter 5, section 5.2.2). There, two Pierce stages share a tail and only the differential mode is sustained, because in common mode both resonator terminals move together and the resonator reduces to its shunt capacitance. Both resonators share the Butterworth-Van Dyke equivalent circuit, so the same argument holds here. Three things changed.
+
+**Bipolar stages became nfet_01v8 devices in weak inversion.** A bipolar pair gets its transconductance from its collector current with no slope factor, and its bases are biased through resistors that carry base current. The MOS pair runs at about 180 nA a side with a W/L of 10/1, where gm is about 4.7 uS at tt (gm/I of 26 per volt). The gates draw no DC current, so each can be biased from its own drain through 20 Mohm of res_xhigh_po. The split tail uses the source transconductance, which is n times gm (n is 1.2 in the model's fit), and the sources carry Cs and Rs in place of the shared tail of the SiGe design, which would make the capacitively coupled pair a multivibrator. The weak-inversion pair also sets the amplitude detector's law: the hold node of a weak-inversion follower rises by n UT ln I0(A/(n UT)) for a swing A on each pin.
+
+**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM (ten 1.2 pF units) to VSS. The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included) and makes the frequency follow the amplitude (see Frequency against supply).
+
+**The tail capacitor, which filtered current-source noise, now also low-passes the amplitude loop.** Cf (14.4 pF of MIM) sits on the tail mirror's gate line behind Rf (20 Mohm of res_xhigh_po). It still filters the noise of the mirror and of the regulator's boost, and it is now a pole of the amplitude loop as well, at 0.39 ms at tt (0.49 ms at ss_0C, 0.31 ms at ff_70C, from the model bench's fit). The slowest part of that loop is the crystal's own envelope, whose time constant is tens of milliseconds, so the loop settles without overshoot. In the model the envelope still approached its final value from below with the tail filter 30 times slower.
+
+## Results
+
+Every row of the specification, the locked rows and the project's own rows, with the source of each figure. The table is written by scripts/results.py from the last `make check`, and the same table without the source column is in the README.
+
+<!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
+
+From `make check` (`signoff run` on every configuration in signoff/) at commit 6e4350f, written on 2026-12-23. In xo32k, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+
+**xo32k** (verdict PASS, xo_core and xo_reg extracted, the other blocks schematic)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| clock_typical | -100 to 100 ppm | -23.01 |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| clock | -100 to 100 ppm | -23.01 | -37.97 | 45.03 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| supply_current | at most 0.8 uA | 0.4575 |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| negative_resistance | at least 350 kohm | 1508 | 1083 | 2157 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| negative_resistance_with_crystal | at least 350 kohm | 678.2 | 576.6 | 713.4 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| amplitude_grows | at least 0 % | 0.8988 | 0.7476 | 0.9269 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| amplitude_decays | at least 0 % | 0.459 | 0.4854 | 0.4554 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| drive_power | at most 0.1 uW | 0.04984 | 0.06099 | 0.04011 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| duty_cycle | 40 to 60 % | 50.65 | 50.8 | 50.47 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| duty_cycle_mismatch | 40 to 60 % | 47.96 to 52.81 (30 samples) |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| startup_time | at most 1.5 s | 0.3289 | 0.3934 | 0.3051 | pass | model, fitted to the extracted core and regulator |
+| startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass | model, fitted to the extracted core and regulator |
+| model_agreement | at most 10 % | 1.595 |  |  | pass | model, fitted to the extracted core and regulator |
+| core_stability | at most 10 % | 8.032e-05 | 6.35e-07 | 0.007853 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| common_mode_stability | at most 25 % | 0.9675 | 0.9194 | 1.078 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| power_up_start | at least 1 % | 12.73 | 11.54 | 13.27 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| supply_current_stretch | at most 0.5 uA | 0.4575 |  |  | stretch, gates nothing | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| supply_shift | at most 2 ppm | 0.0107 | 0.4804 | 1.103 | stretch, gates nothing | model, fitted to the extracted core and regulator |
+| logic_bench | at most 0 | 0 |  |  | pass | RTL, and a yosys netlist of the kit's cells, in Icarus |
+| logic_reset | at most 0 | 0 |  |  | pass | RTL, and a yosys netlist of the kit's cells, in Icarus |
+| logic_routed | at most 0 | 0 |  |  | pass | routed layout, OpenSTA |
+| logic_setup_slow | at least 0 ns | 2.441e+04 |  |  | pass | routed layout, OpenSTA |
+| logic_hold_slow | at least 0 ns | 0.9559 |  |  | pass | routed layout, OpenSTA |
+| logic_setup_fast | at least 0 ns | 2.441e+04 |  |  | pass | routed layout, OpenSTA |
+| logic_hold_fast | at least 0 ns | 0.2949 |  |  | pass | routed layout, OpenSTA |
+| disabled_current | at most 10 nA | 0.1123 | 0.06625 | 4.111 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| disabled_clock | -0.1 to 0.18 V | 4.672e-09 | 3.271e-09 | 3.588e-08 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| amplitude_grows_mismatch | at least 0 % | 0.7199 to 1.004 (10 samples) |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| amplitude_decays_mismatch | at least 0 % | 0.4092 to 0.5172 (10 samples) |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| core_stability_reference | at most 10 % | 8.932e-05 (iref_na=16), 7.333e-05 (iref_na=24) | 1.047e-06 (iref_na=16), 3.064e-07 (iref_na=24) | 0.008688 (iref_na=16), 0.007247 (iref_na=24) | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| negative_resistance_with_crystal_reference | at least 350 kohm | 546.4 (iref_na=16), 806.4 (iref_na=24) | 465.6 (iref_na=16), 685 (iref_na=24) | 577.8 (iref_na=16), 835 (iref_na=24) | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+
+**xo_core** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| core_impedance | at least 350 kohm | 1433 | 1060 | 1976 | pass | transistors, extracted layout |
+
+**xo_reg** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| half_boost_amplitude | 0.3 to 0.7 V | 0.402 | 0.4478 | 0.3666 | pass | transistors, extracted layout |
+
+<!-- results end -->
+
+## Start-up and the model
+
+Start-up to the settled amplitude takes tens of thousands of carrier cycles, far too long for transistors in CI, so it is judged on a Verilog-A model of the macro (model/xo32k_model.va, compiled by OpenVAF). The model bench (`make startup-model CORNER=...`, bench `model` in signoff/xo32k.toml) fits the model at its corner to block simulations of the same netlists that the transistor benches use, with xo_core and xo_reg extracted, and then runs it on the bench crystal. Nothing is carried between corners or from one run to the next.
+
+The model keeps the nodes that set the negative resistance. A core reduced to its pins can't exceed 1/(2 omega C), and a shared tail would be a multivibrator, so the model has both gates, both sources and the common-mode node:
+
+- each half of the pair is an EKV device, I = Is [F((Vg - Vt0 - n Vs)/m) - F((Vg - Vt0 - n Vd)/m)] (1 + lam Vds) with F(v) = ln^2(1 + e^(v/2UT)), so the source transconductance is exactly n gm while the gate slope m follows the kit's device into moderate inversion;
+- each gate-bias resistor is a three-section RC line with its own capacitance, and Cc, the gate's capacitance to VSS, to its source and to its drain are kept apart;
+- the two tail halves are current sources on the two sources, which are joined by Cs and Rs, and each source has its own capacitance and conductance;
+- each pin carries its capacitance and loss (the load array, the squarer's and regulator's inputs, the wiring), and the pins see each other through a small capacitance and conductance;
+- the averaging resistors are RC lines with their bypass, and the loads follow the common mode through an exponential pull, as the follower and the PMOS loads do;
+- the regulator's hold node follows the exponential average of the pins, dh/dt = k [(e^((v1 - h)/(nf UT)) + e^((v2 - h)/(nf UT)))/2 - 1], the boost is a weak-inversion comparator, I = Ibase + Iboost / (1 + e^((h - h0)/(nc UT))), and the tail halves follow the mirrored reference through a first-order filter.
+
+The fit uses the core's large-signal transfer, its capacitances and losses, and the regulator's transfer and filter, and never the impedance that it is compared with. At each of three supplies (the corner's own, 1.62 V and 1.98 V, at the corner's process and temperature) the bench simulates:
+
+| Block simulation | What the fit takes from it |
+|---|---|
+| the macro's operating point at start-up bias, checked against a 200 us transient | the bias of every held node |
+| M1 with its drain, gate and source held, the gate swept over 0.6 V and both sources over 0.5 V, the tail half read with M1 off | Is, Vt0, n and m (rms error 1.5 to 3% in log current) |
+| 10 mV steps on the drain, a source and the common-mode node | lam, Rb, Rs, the averaging resistors and the loads' pull |
+| the admittance matrix at 32.768 kHz with XIN, XOUT, both gates, both sources and cm held | every capacitance and loss, by least squares on its symmetric part |
+| a 1 nA step into tail_ref with the core held | the tail filter's time constant and the mirror ratio |
+| xo_bias and xo_reg with a staircase of differential sine on the pins (0 to 0.8 V peak), then the pins stopped | the boost against amplitude, and the hold's discharge rate |
+
+The admittance matrix is symmetrised because the squarer's latch leaves one side of its input pair on at rest. That gives the pins a small difference and a non-reciprocal coupling which a symmetric core can't hold, and which cancels in the differential impedance.
+
+The bench then compares the model with the extracted core on the impedance between XIN and XOUT at start-up bias, alone (row model_agreement) and with the crystal's 1.5 pF and the pads across the pins (printed as negres_with_crystal_error_pct). It runs the model from enable, with the bench crystal, 1 pF of pad on each pin and a 1 mV kick on the motional arm, at a step of T/100 for 0.8 s (or 4 s if the envelope has not settled by then). The envelope is the motional current's amplitude, sqrt(i^2 + (omega q)^2), sampled once a cycle. The frequency is fitted through the crossings of the last 50 cycles against a reference crystal on the same time steps.
+
+| Figure | tt | ss_0C | ff_70C |
+|---|---|---|---|
+| core impedance at start-up bias, extracted / model (kohm) | 1508 / 1532 | 1083 / 1096 | 2157 / 2191 |
+| model's error on it, row model_agreement (%) | 1.6 | 1.3 | 1.6 |
+| with the crystal's C0 and the pads, extracted / model (kohm) | 679 / 677 | 577 / 578 | 713 / 702 |
+| model's error on it (%) | 0.3 | 0.2 | 1.5 |
+| time to 90% of the final amplitude, row startup_time (s) | 0.329 | 0.393 | 0.305 |
+| READY's margin, 0.5 s less that time (s) | 0.171 | 0.107 | 0.195 |
+| largest deviation once within 5%, row startup_settling (%) | 4.999 | 5.000 | 4.999 |
+| settled amplitude, peak differential (V) | 0.480 | 0.467 | 0.486 |
+| frequency error at 1.62 V / 1.98 V (ppm) | -15.1 / -15.1 | -33.9 / -33.5 | +7.3 / +6.2 |
+| supply shift, stretch row supply_shift (ppm) | 0.01 | 0.48 | 1.10 |
+| tail half at start-up bias, 1.62 / 1.98 V (nA) | 174 / 187 | 170 / 184 | 177 / 190 |
+| tail filter's time constant (ms) | 0.39 | 0.49 | 0.31 |
+
+Source: `make startup-model CORNER=tt` (and ss_0C, ff_70C) at commit 1afb0bc, the model fitted to block simulations with xo_core and xo_reg extracted, the other blocks schematic. The rows as judged by `signoff run` are in the results table above.
+
+The envelope approaches its final value from below at every corner, so the settling figure is the deviation at the first cycle inside the 5% band, just under 5%, and nothing after it is larger. An envelope that squegged would leave the band again and read far above 5%. The supply shift is small against its 2 ppm bar, but it is resolved only to about half a ppm: a run at commit cca3ae1 that took both ends of the supply range from the 1 mV kick gave 0.10, 0.88 and 0.52 ppm.
+
+The model carries the frequency's dependence on amplitude. Preset to 0.34, 0.46 and 0.59 V at tt it gave +8, -8 and -25 ppm, against +10 ppm at 0.3 V and -23 ppm at 0.7 V in the steady bench on transistors (model runs of 20 ms from a preset motional current, at commit b725278, outside CI). Over the supply range the model moves by under 1 ppm at every corner, because the amplitude's rise with VDD cancels most of the direct pushing. The crossing runs on transistors (doc/crossings.md, tt at 1.62 and 1.98 V) moved by 4.7 ppm at 0.3 V and 0.7 ppm at 0.7 V between the two supplies. They hold the amplitude near its preset for 100 cycles, while the model lets it settle, so the transistor figures bound the shift at a fixed amplitude rather than measure it at the regulated one.
+
+The start-up envelopes below are the model's at each corner from the 1 mV kick (`make startup-model` at commit 1afb0bc), and the transistor run at tt from a 50 mV kick (`make startup-transistor` at commit 23d867c) beside the model's run from the same kick.
+
+![Start-up envelope, model at each corner and transistors at tt](startup_envelope.png)
+
+### Start-up on transistors
+
+The whole macro was run once on transistors from enable to its settled amplitude at tt, which takes about 90 minutes of one core and is too long for CI. It starts from the operating point with EN high, and the crystal's motional current is preset for 50 mV peak differential, because ngspice devices make no noise in a transient to start from. The run lasts 0.8 s at a fixed step of T/200.
+
+| Figure | tt |
+|---|---|
+| envelope growth rate from 1 to 20 ms (fitted exponential) | 32.1 per s |
+| amplitude at enable, from the same fit | 52 mV |
+| time to 90% of the settled amplitude | 227 ms |
+| the same from a 1 mV kick, extrapolated at the fitted rate | 350 ms |
+| settled amplitude (mean of the last 50 ms) | 0.482 V |
+| change over the last 0.1 s | 0.02% |
+| tail gate, at enable and settled | 0.465 V, 0.450 V |
+| frequency error over the last 50 ms | -16.0 ppm |
+
+The envelope settles inside the 0.3 to 0.7 V window with no squegging (its spread over the last 0.1 s is 0.04%), and reaches 90% well inside the specification's 1.5 s, which the model bench judges. The growth rate is below the 38.6 per second that (R - Rm)/(2 Lm) gives for the negative resistance with C0 of 678 kohm. We expect the pair to be slightly compressed already at 50 mV, in which case the rate from 1 mV is higher and the extrapolation errs on the long side. The frequency is taken from the pins' zero crossings and corrected for the trapezoidal rule's known phase lag at the run's own steps, and it lies between the steady bench's two runs at tt. The model, run from the same 50 mV kick at tt (`make startup-model CORNER=tt KICK_MV=50` at commit 6e4350f), grows at 31.3 per s against 31.9 per s on transistors over 2 to 20 ms (2% slower), reaches 90% at 226 ms against 227 ms, and settles at 0.480 V against 0.482 V (0.5% low). Both rates are below the small-signal 38.6 per s, so the pair is already compressed at 50 mV in the model as on transistors. The figures were printed by `make startup-plot`, which draws the plot above.
+
+Source: `make startup-transistor` at commit 23d867c, which runs `signoff sim build/startup_transistor/startup.toml startup_transistor --corner tt --samples 0 -j 1 --out build/startup_transistor/run` (record: Start-up on transistors). Extracted xo_core and xo_reg.
+
+## READY and xo_ctrl
+
+xo_ctrl (rtl/xo_ctrl.sv) is clocked by CLK and reset only by EN. EN low clears a two-stage reset synchroniser at once, and the synchroniser's output clears the 14-bit count and READY, so every flip-flop is cleared in the same instant. When EN rises, the synchroniser releases the count on CLK. READY is the carry out of the count and rises on the 16386th rising edge of CLK after EN rises, after which the count stops. It has 17 flip-flops.
+
+The figures are from `make check` (`signoff run signoff/xo32k.toml`) at commit cca3ae1. The logic and flow benches have no corners, so their rows are judged once, at tt.
+
+| Figure | Value | Bench |
+|---|---|---|
+| failed checks of the logic bench | 0 | `make logic`: RTL in Icarus around a behavioural oscillator |
+| unknown outputs after reset | 0 | `make logic`: a yosys netlist of sky130_fd_sc_hd cells with the kit's cell models in Icarus |
+| route violations | 0 | `make flow`: stock OpenROAD flow for sky130hd, 80 x 80 um die, 976 um2 of cells |
+| setup slack, slow and fast corner | 24411 ns, 24413 ns | the routed layout timed one corner at a time (ss_n40C_1v60, ff_n40C_1v95) with a 5% derate |
+| hold slack, slow and fast corner | 0.956 ns, 0.295 ns | the same |
+
+The logic bench drives EN from x to 0 after time zero, with every flip-flop first forced to a wrong state and READY high, because an edge-triggered reset never fires on a signal that starts at 0. It checks that every flip-flop is 0 before each rise of EN, that READY is still low on the 16385th edge and high on the 16386th, that READY falls in the same time step as an EN pulse in mid-run and then waits a full count again, and that the short CLK pulses left when EN falls just after an edge neither raise READY nor leave anything unknown. The planted 13-bit count, which raises READY on the 8194th edge, gives 8 failed checks.
+
+The removal check from the synchroniser's output to the count's reset pins is the tightest hold path. With the flow's hold margin at 0.1 ns it kept only 0.098 ns of derated slack at the fast corner, because the flow repairs hold without the 5% derate, so the flow now runs with a hold margin of 0.3 ns.
+
+![xo_ctrl as routed](xo_ctrl_layout.png)
 
 ## Crystal
+
+The sections below come from ngspice on transistors, outside CI. Unless a section says otherwise, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. Each section names the run behind its figures and the generated record that holds the full set.
 
 The core is designed for a tuning fork of 70 kohm ESR, 3 fF motional capacitance and 1.5 pF shunt capacitance C0, cut for a 6 pF load. The shunt capacitance is what limits the crystals that it can start, because C0 sits across the pins in parallel with the core and cuts the negative resistance that the crystal's ESR meets. We keep a start-up margin of five, so the largest ESR is a fifth of the negative resistance with C0 and the pads across the pins, at start-up bias:
 
@@ -59,7 +289,7 @@ The steady bench starts two 100-cycle runs, one at 0.3 V and one at 0.7 V peak d
 | ff_70C | from 0.3 V | 39.6 | 42.1 | 45.0 | 5.4 |
 | ff_70C | from 0.7 V | -5.7 | -4.5 | -4.0 | 1.8 |
 
-The tt figures at 1.62 and 1.98 V are those of the crossings tt_1v62 (9.43 and -23.15 ppm) and tt_1v98 (14.12 and -22.54 ppm), run on the same netlists. The supply moves the frequency by at most 5.4 ppm at a fixed starting amplitude, while the amplitude itself moves it by 23 to 47 ppm between the two runs. So the clock's shift over the supply depends mostly on how the regulated amplitude follows the supply, which these runs do not settle. The stretch row supply_shift (2 ppm) waits for the model bench.
+The tt figures at 1.62 and 1.98 V are those of the crossings tt_1v62 (9.43 and -23.15 ppm) and tt_1v98 (14.12 and -22.54 ppm), run on the same netlists. The supply moves the frequency by at most 5.4 ppm at a fixed starting amplitude, while the amplitude itself moves it by 23 to 47 ppm between the two runs. So the clock's shift over the supply depends mostly on how the regulated amplitude follows the supply, which these runs do not settle. The model settles it, and its shift over the supply is in Start-up and the model.
 
 ![Frequency error against supply, both runs, at tt, ss_0C and ff_70C](frequency_supply.png)
 
@@ -118,21 +348,10 @@ Every row holds at both. The largest effect is on the negative resistance with C
 
 Source: the crossing runs from `make crossings` at commit e02b27a (record: Crossing runs), schematics throughout for the true-value runs. The CI columns are from `make check` at commit 9609d24 (gomquartzpierce, section Results) and the frequency from `make supply-sweep` at commit 93b0432 at the corner's own supply, extracted xo_core and xo_reg.
 
-## Start-up on transistors
+## Layout
 
-The whole macro was run once on transistors from enable to its settled amplitude at tt, which takes about 90 minutes of one core and is too long for CI. It starts from the operating point with EN high, and the crystal's motional current is preset for 50 mV peak differential, because ngspice devices make no noise in a transient to start from. The run lasts 0.8 s at a fixed step of T/200.
+xo_core and xo_reg are drawn by one Magic script each (layout/), from the kit's device generators. In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. Both pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`.
 
-| Figure | tt |
-|---|---|
-| envelope growth rate from 1 to 20 ms (fitted exponential) | 32.1 per s |
-| amplitude at enable, from the same fit | 52 mV |
-| time to 90% of the settled amplitude | 227 ms |
-| the same from a 1 mV kick, extrapolated at the fitted rate | 350 ms |
-| settled amplitude (mean of the last 50 ms) | 0.482 V |
-| change over the last 0.1 s | 0.02% |
-| tail gate, at enable and settled | 0.465 V, 0.450 V |
-| frequency error over the last 50 ms | -16.0 ppm |
+![xo_core layout](xo_core_layout.png)
 
-The envelope settles inside the 0.3 to 0.7 V window with no squegging (its spread over the last 0.1 s is 0.04%), and reaches 90% well inside the specification's 1.5 s, which the model bench will judge. The growth rate is below the 38.6 per second that (R - Rm)/(2 Lm) gives for the negative resistance with C0 of 678 kohm. We expect the pair to be slightly compressed already at 50 mV, in which case the rate from 1 mV is higher and the extrapolation errs on the long side. The frequency is taken from the pins' zero crossings and corrected for the trapezoidal rule's known phase lag at the run's own steps, and it lies between the steady bench's two runs at tt. The model's start-up rows (startup_time, startup_settling) will be compared with this run.
-
-Source: `make startup-transistor` at commit 23d867c, which runs `signoff sim build/startup_transistor/startup.toml startup_transistor --corner tt --samples 0 -j 1 --out build/startup_transistor/run` (record: Start-up on transistors). Extracted xo_core and xo_reg.
+![xo_reg layout](xo_reg_layout.png)

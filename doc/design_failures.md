@@ -73,3 +73,11 @@ The planned circuit fault for the model was Cf drawn a twentieth of its size, wh
 ## Hold margin of the flow without the derate
 
 With the flow's hold margin at 0.1 ns, the flow found no hold violation in xo_ctrl, but the removal check from the synchroniser's output to the count's reset pins kept only 0.098 ns of slack at the fast corner once the 5% derate was applied. The flow repairs hold without that derate. It now runs with a hold margin of 0.3 ns, adds two hold buffers, and leaves 0.956 ns at the slow corner and 0.295 ns at the fast one.
+
+## Start-up run that held every node
+
+The first transistor start-up run put its save list before the calibration run's alterparam and reset, and reset clears the list, so ngspice kept all 195 node vectors. By 67 CPU-minutes it held 12.9 GB and was stopped before it ran the shared machine out of memory. The save list now comes after the last reset, and the full 0.8 s run stays under 280 MB. The steady and duty benches keep every node for the same reason, which costs only memory in their short runs.
+
+## Noiseless resistor bodies in .noise
+
+ngspice turns each res_xhigh_po body into a behavioural source, which makes no noise, so a first .noise run of the macro counted only the resistors' heads. The noise bench puts each body's thermal noise back through a separate noisy resistor copied across the body by a current-controlled source. Without it the estimate of the noise at the squarer's input reads about 5% low.
