@@ -151,7 +151,7 @@ The model keeps the nodes that set the negative resistance. A core reduced to it
 - the averaging resistors are RC lines with their bypass, and the loads follow the common mode through an exponential pull, as the follower and the PMOS loads do;
 - the regulator's hold node follows the exponential average of the pins, dh/dt = k [(e^((v1 - h)/(nf UT)) + e^((v2 - h)/(nf UT)))/2 - 1], the boost is a weak-inversion comparator, I = Ibase + Iboost / (1 + e^((h - h0)/(nc UT))), and the tail halves follow the mirrored reference through a first-order filter.
 
-The fit uses the core's large-signal transfer, its capacitances and losses, and the regulator's transfer and filter, and never the impedance that it is compared with. At each of three supplies (the corner's own, 1.62 V and 1.98 V, at the corner's process and temperature) the bench simulates:
+The fit uses the core's large-signal transfer, its capacitances and losses, and the regulator's transfer and filter, and never the impedance that it is compared with. At the corner's own supply and at 1.62 and 1.98 V, each at the corner's process and temperature, the bench simulates:
 
 | Block simulation | What the fit takes from it |
 |---|---|
@@ -164,7 +164,7 @@ The fit uses the core's large-signal transfer, its capacitances and losses, and 
 
 The admittance matrix is symmetrised because the squarer's latch leaves one side of its input pair on at rest. That gives the pins a small difference and a non-reciprocal coupling which a symmetric core can't hold, and which cancels in the differential impedance.
 
-The bench then compares the model with the extracted core on the impedance between XIN and XOUT at start-up bias, alone (row model_agreement) and with the crystal's 1.5 pF and the pads across the pins (printed as negres_with_crystal_error_pct). It runs the model from enable, with the bench crystal, 1 pF of pad on each pin and a 1 mV kick on the motional arm, at a step of T/100 for 0.8 s (or 4 s if the envelope has not settled by then). The envelope is the motional current's amplitude, sqrt(i^2 + (omega q)^2), sampled once a cycle. The frequency is fitted through the crossings of the last 50 cycles against a reference crystal on the same time steps.
+The bench then compares the model with the extracted core on the impedance between XIN and XOUT at start-up bias, alone (row model_agreement) and with the crystal's 1.5 pF and the pads across the pins (printed as negres_with_crystal_error_pct). It runs the model from enable, with the bench crystal, 1 pF of pad on each pin and a 1 mV kick on the motional arm, at a step of T/100 for 0.8 s (or 4 s if the envelope has not settled by then). The envelope is the motional current's amplitude, sqrt(i^2 + (omega q)^2), sampled once a cycle. The frequency is fitted through the crossings of the last 50 cycles against a reference crystal on the same time steps. For the supply shift the model is fitted and run again at each end of the supply range, started from the settled motional current of the first run and run for 0.4 s.
 
 | Figure | tt | ss_0C | ff_70C |
 |---|---|---|---|
