@@ -39,9 +39,12 @@ STOP_FROM, STOP_TIME = 0.5, 10.001e-3
 RUN_S, WINDOW_S, LONG_RUN_S, PRESET_RUN_S = 0.8, 0.0015, 4.0, 0.4
 
 
-def ngspice(deck, folder):
-    """Run one deck in `folder` and return the figures that it printed."""
-    shutil.copy(DECKS / deck, folder / deck)
+def ngspice(deck, folder, text=None):
+    """Run one deck in `folder`, as it stands in benches/model or as `text`, and return the figures that it printed."""
+    if text is None:
+        shutil.copy(DECKS / deck, folder / deck)
+    else:
+        (folder / deck).write_text(text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
@@ -174,17 +177,15 @@ def characterise(folder, supply, iref_na, temp):
 def run_model(folder, ipre, length=RUN_S):
     """The Verilog-A macro on the bench crystal: settled amplitude, frequency and envelope."""
     shutil.copy(osdi_path, folder / "xo32k_model.osdi")
-    deck = (DECKS / "run.sp").read_text().replace(".param ipre=1.544n", f".param ipre={ipre:.6g}")
-    if length != RUN_S:
-        deck = deck.replace(f"tran 30.52u {RUN_S} 0", f"tran 30.52u {length} 0")
-        deck = deck.replace(f"time lt {RUN_S - WINDOW_S:.6g}", f"time lt {length - WINDOW_S:.6g}")
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{folder}/run.sp: ngspice failed: {(errors or [f'exit {result.returncode}'])[0]}")
+    deck = (DECKS / "run.sp").read_text()
+    changes = [(".param ipre=1.544n", f".param ipre={ipre:.6g}"),
+               (f"tran 30.52u {RUN_S} 0", f"tran 30.52u {length} 0"),
+               (f"time lt {RUN_S - WINDOW_S:.6g}", f"time lt {length - WINDOW_S:.6g}")]
+    for old, new in changes:
+        if old not in deck:
+            raise MeasureError(f"{DECKS / 'run.sp'}: no {old!r} to set")
+        deck = deck.replace(old, new)
+    ngspice("run.sp", folder, deck)
     window = read_wrdata(folder / "window.txt", ["pins", "reference"], min_points=1000)
     amplitude = (window["pins"].max() - window["pins"].min()) / 2
     frequency = referenced_frequency_hz(window["time"], window["pins"], window["reference"], REFERENCE_HZ)
