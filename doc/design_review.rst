@@ -12,7 +12,10 @@ xo_ctrl and its flow were built. Figures before F8 are from
 operating points of the first core and regulator decks, before the leaf cells were drawn. Figures
 from R16 on are from ``signoff sim`` and ``signoff run`` of the named bench on 2026-12-22, with
 xo_core and xo_reg extracted from their layouts where the entry says so, and from ``make crossings``
-(doc/crossings.md).
+(doc/crossings.md). F11 to F14 were met in runs of the model bench (``signoff sim signoff/xo32k.toml
+model``, xo_core and xo_reg extracted) on 2026-12-23 before their fixes, and their figures after the
+fix come from ``signoff run`` at commit cca3ae1. F15 comes from model runs with the tail filter's time
+constant scaled by hand in the fitted card, and F16 from the flow bench.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # gomquartzpierce datasheet
 
-gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It drives an off-chip quartz tuning fork as a balanced Pierce oscillator and delivers a CMOS clock (CLK) and a flag (READY) that tells the system when the clock can be used. At typical it draws about 0.46 uA from VDD with a start-up margin of five on the bench crystal (70 kohm ESR, 3 fF, 1.5 pF, cut for a 6 pF load).
+gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It drives an off-chip quartz tuning fork as a balanced Pierce oscillator and delivers a CMOS clock (CLK) and a flag (READY) that tells the system when the clock can be used. At typical it draws 0.46 uA from VDD with a start-up margin of five on the bench crystal (70 kohm ESR, 3 fF, 1.5 pF, cut for a 6 pF load). Both figures are on transistors with xo_core and xo_reg extracted, rows supply_current and negative_resistance_with_crystal of the results table below.
 
 An NMOS pair in weak inversion drives the crystal, which floats between the two drains (XIN and XOUT). Each drain drives the opposite gate through a MIM capacitor Cc, and each gate is biased from its own drain through 20 Mohm of res_xhigh_po. The tail is split in two halves joined by Cs (9.5 pF) in parallel with Rs (4 Mohm). At 32.768 kHz that source coupling gives the phase lead that keeps the negative resistance well above 350 kohm with the crystal's own shunt capacitance across the pins, and at low frequency it degenerates the pair so that it can't latch or relax. An amplitude regulator trims the tail once the oscillation has grown, a hysteretic comparator squares the pin signal into CLK, and a counter raises READY 0.5 s after enable.
 
@@ -62,9 +62,9 @@ The leaf schematics, as drawn in xschem:
 
 ## Operation
 
-When EN rises, xo_bias turns on the mirrors and the tail gate charges through Rf and Cf in about 0.4 ms. The hold capacitor of the regulator starts discharged, so the tail starts at its full start-up bias of about 180 nA a side at tt (about 22.5 nA of reference, the 10 nA base of xo_bias plus the regulator's boost, mirrored eight times into each half). The oscillation then grows from whatever disturbance the crystal sees. The benches assume a 1 mV differential kick, because simulated devices are silent, and at the start-up bias the envelope grows by about 38 per second at tt. As the amplitude grows, the detector's hold node rises and the comparator takes the boost away, until the tail holds the amplitude near 0.48 V peak differential.
+When EN rises, xo_bias turns on the mirrors and the tail gate charges through Rf and Cf in about 0.4 ms. The hold capacitor of the regulator starts discharged, so the tail starts at its full start-up bias of about 180 nA a side at tt (about 22.5 nA of reference, the 10 nA base of xo_bias plus the regulator's boost, mirrored eight times into each half). The oscillation then grows from whatever disturbance the crystal sees. The benches assume a 1 mV differential kick, because simulated devices are silent, and at the start-up bias the envelope grows by about 38 per second at tt. As the amplitude grows, the detector's hold node rises and the comparator takes the boost away, until the tail holds the amplitude near 0.48 V peak differential. The bias figures here come from the model bench's block simulations of the extracted core and regulator at tt, and the amplitude from the model itself (`make startup-model CORNER=tt` at commit 1afb0bc, see Start-up and the model).
 
-xo_ctrl holds READY low while EN is low. On the release of EN a two-stage synchroniser lets a 14-bit counter run on CLK, and READY rises on the 16386th rising edge after EN rises (2 edges of synchroniser and 16384 counted, 0.5 s). The model puts 90% of the final amplitude at 0.31 to 0.39 s over the corners, so READY comes 0.11 to 0.19 s after that.
+xo_ctrl holds READY low while EN is low. On the release of EN a two-stage synchroniser lets a 14-bit counter run on CLK, and READY rises on the 16386th rising edge after EN rises (2 edges of synchroniser and 16384 counted, 0.5 s). The model puts 90% of the final amplitude at 0.31 to 0.39 s over the corners (row startup_time), so READY comes 0.11 to 0.19 s after that.
 
 CLK must be used only while READY is high. EN cuts CLK at once, and it can leave one short pulse when it falls soon after an edge. The first pulses after enable can also be short while the amplitude is still below the squarer's hysteresis. READY falls in the same instant as EN and rises only on a clock edge, so READY qualifies CLK. A supply dip that stops the crystal while EN stays high would leave READY high, which is why the brown-out reset must pull EN low.
 
@@ -74,11 +74,11 @@ With EN low, every branch of xo_bias is off, the tail gate is pulled to VSS, the
 
 The balanced form comes from the SiGe BiCMOS oscillators around an above-IC FBAR in "Design of 5 GHz WLAN circuits with integrated BAW-FBAR resonators" (chapter 4, section 4.1.2, and chapter 5, section 5.2.2). There, two Pierce stages share a tail and only the differential mode is sustained, because in common mode both resonator terminals move together and the resonator reduces to its shunt capacitance. Both resonators share the Butterworth-Van Dyke equivalent circuit, so the same argument holds here. Three things changed.
 
-**Bipolar stages became nfet_01v8 devices in weak inversion.** A bipolar pair gets its transconductance from its collector current with no slope factor, and its bases are biased through resistors that carry base current. The MOS pair runs at about 180 nA a side with a W/L of 10/1, where gm is about 4.7 uS at tt (gm/I of 26 per volt). The gates draw no DC current, so each can be biased from its own drain through 20 Mohm of res_xhigh_po. The split tail uses the source transconductance, which is n times gm (n is 1.2 in the model's fit), and the sources carry Cs and Rs in place of the shared tail of the SiGe design, which would make the capacitively coupled pair a multivibrator. The weak-inversion pair also sets the amplitude detector's law: the hold node of a weak-inversion follower rises by n UT ln I0(A/(n UT)) for a swing A on each pin.
+**Bipolar stages became nfet_01v8 devices in weak inversion.** A bipolar pair gets its transconductance from its collector current with no slope factor, and its bases are biased through resistors that carry base current. The MOS pair runs at about 180 nA a side with a W/L of 10/1, where gm is about 4.7 uS at tt (gm/I of 26 per volt, from the model bench's fit to the extracted pair, `make startup-model CORNER=tt` at commit 1afb0bc). The gates draw no DC current, so each can be biased from its own drain through 20 Mohm of res_xhigh_po. The split tail uses the source transconductance, which is n times gm (n is 1.2 in the model's fit), and the sources carry Cs and Rs in place of the shared tail of the SiGe design, which would make the capacitively coupled pair a multivibrator. The weak-inversion pair also sets the amplitude detector's law: the hold node of a weak-inversion follower rises by n UT ln I0(A/(n UT)) for a swing A on each pin.
 
-**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM (ten 1.2 pF units) to VSS. The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included) and makes the frequency follow the amplitude (see Frequency against supply).
+**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM (ten 1.2 pF units) to VSS. The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included, from the extracted core in the negres bench's AC run) and makes the frequency follow the amplitude (see Frequency against supply).
 
-**The tail capacitor, which filtered current-source noise, now also low-passes the amplitude loop.** Cf (14.4 pF of MIM) sits on the tail mirror's gate line behind Rf (20 Mohm of res_xhigh_po). It still filters the noise of the mirror and of the regulator's boost, and it is now a pole of the amplitude loop as well, at 0.39 ms at tt (0.49 ms at ss_0C, 0.31 ms at ff_70C, from the model bench's fit). The slowest part of that loop is the crystal's own envelope, whose time constant is tens of milliseconds, so the loop settles without overshoot. In the model the envelope still approached its final value from below with the tail filter 30 times slower.
+**The tail capacitor, which filtered current-source noise, now also low-passes the amplitude loop.** Cf (14.4 pF of MIM) sits on the tail mirror's gate line behind Rf (20 Mohm of res_xhigh_po). It still filters the noise of the mirror and of the regulator's boost, and it is now a pole of the amplitude loop as well, at 0.39 ms at tt (0.49 ms at ss_0C, 0.31 ms at ff_70C, from the model bench's fit to the extracted core, `make startup-model` at commit 1afb0bc). The slowest part of that loop is the crystal's own envelope, whose time constant is tens of milliseconds, so the loop settles without overshoot. In the model the envelope still approached its final value from below with the tail filter 30 times slower.
 
 ## Results
 

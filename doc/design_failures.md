@@ -81,3 +81,7 @@ The first transistor start-up run put its save list before the calibration run's
 ## Noiseless resistor bodies in .noise
 
 ngspice turns each res_xhigh_po body into a behavioural source, which makes no noise, so a first .noise run of the macro counted only the resistors' heads. The noise bench puts each body's thermal noise back through a separate noisy resistor copied across the body by a current-controlled source. Without it the estimate of the noise at the squarer's input reads about 5% low.
+
+## Fault patch broken by the redrawn schematic
+
+The tails_joined fault patch edits xo_core.sch as text, so the redraw of the leaf schematics as circuits left it no longer applying, and signoff would have voided the fault. Its schematic hunk now relabels s2 as s1 on the redrawn drawing, which gives the same faulted netlist as before, and the CI run caught it again on negative_resistance_with_crystal.
