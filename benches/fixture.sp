@@ -1,5 +1,8 @@
 * Bench fixture shared by every deck of xo32k
-.include ../spice/xo32k.spice
+* The top with its estimated wire loads. Where the whole macro is drawn and
+* extracted (signoff/xo32k_macro.toml), xo32k is a cell of its own and signoff
+* drops this definition for the extracted one.
+.include ../build/spice/xo32k_wired.spice
 
 * supplies, ramped only in the powerup bench. The macro's own pin and the
 * reference source draw through 0 V meters, and the bench's own cells have a

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, read_wrdata, referenced_frequency_hz  # noqa: E402
 from measure.model_fit import (NODES, drain_swing, fit_boost, fit_first_order, fit_hold_rate, fit_network, fit_pair,  # noqa: E402
                                pair_small_signal, read_admittance_column, read_table, thermal_voltage)
-from measure.startup import settle_band_pct, time_to_fraction  # noqa: E402
+from measure.startup import final_spread_pct, overshoot_pct, settle_band_pct, time_to_fraction  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "xo32k_model.va"
@@ -72,7 +72,7 @@ def prepare(folder, supply, iref_na):
     (folder / "corner.spice").write_text(
         f".include {os.environ['SIGNOFF_HEADER']}\n"
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        f".include {ROOT / 'spice' / 'xo32k.spice'}\n"
+        f".include {ROOT / 'build' / 'spice' / 'xo32k_wired.spice'}\n"
         f".param supply={supply} iref_na={iref_na}\n")
 
 
@@ -250,6 +250,10 @@ if __name__ == "__main__":
     print(f"t90_s = {t90:.6g}")
     print(f"ready_margin_s = {0.5 - t90:.6g}")
     print(f"settle_band_pct = {settle_band_pct(time, level, 0.05, final_window=0.05):.6g}")
+
+    # the band reads its own entry on an approach from below, so these show the approach itself
+    print(f"overshoot_pct = {overshoot_pct(time, level, final_window=0.05):.6g}")
+    print(f"final_spread_pct = {final_spread_pct(time, level, 0.2, final_window=0.05):.6g}")
     print(f"settled_amplitude_v = {amplitude:.6g}")
     np.savetxt(run / "envelope.csv", np.column_stack([time, level / level[-1] * amplitude]),
                delimiter=",", header="time_s,amplitude_v", comments="", fmt="%.6g")

@@ -119,3 +119,18 @@ def settle_band_pct(time, level, band, final_window):
     if inside.size == 0:
         raise MeasureError(f"envelope: never comes within {100 * band:g}% of its final level")
     return float(100 * deviation[inside[0]:].max())
+
+
+def overshoot_pct(time, level, final_window):
+    """Highest point of the envelope above its final level, the mean of its last `final_window` seconds (%)."""
+    time, level, final = _settled_envelope(time, level, final_window)
+    return float(100 * (level.max() / final - 1))
+
+
+def final_spread_pct(time, level, span, final_window):
+    """Peak-to-peak of the envelope over its last `span` seconds, against its final level (%)."""
+    time, level, final = _settled_envelope(time, level, final_window)
+    if time[-1] - time[0] <= span:
+        raise MeasureError(f"envelope: the run is shorter than a spread window of {span} s")
+    late = level[time >= time[-1] - span]
+    return float(100 * (late.max() - late.min()) / final)

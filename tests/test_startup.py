@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.startup import settle_band_pct, time_to_fraction
+from measure.startup import final_spread_pct, overshoot_pct, settle_band_pct, time_to_fraction
 from measure import (MeasureError, exponential_fit, final_change_pct, final_mean, fitted_frequency_hz, growth_rate_per_s,
                      time_to_level, trapezoidal_ratio)
 
@@ -196,3 +196,47 @@ def test_garbled_envelopes_fail():
         time_to_fraction(time[::-1], level, 0.9, 0.05)
     with pytest.raises(MeasureError):
         time_to_fraction(time, np.zeros(time.size), 0.9, 0.05)
+
+
+def test_overshoot_of_a_ringing_approach():
+    # 8% above the final level once, and a monotonic approach reads at most its last-window ripple
+    time = np.arange(0, 0.8, 1e-3)
+    level = np.full(time.size, 0.45)
+    level[:100] = 0.45 * time[:100] / 0.1
+    level[200] = 0.45 * 1.08
+    assert overshoot_pct(time, level, 0.05) == pytest.approx(8, rel=1e-6)
+    assert abs(overshoot_pct(time, logistic(time), 0.05)) < 0.1
+
+
+def test_overshoot_against_a_final_level_that_dips():
+    # the last 30 ms fall to 0.4 V, so the final mean is below the earlier plateau
+    time = np.arange(0, 0.8, 1e-3)
+    level = np.full(time.size, 0.45)
+    level[-30:] = 0.4
+    final = level[time >= time[-1] - 0.05].mean()
+    assert overshoot_pct(time, level, 0.05) == pytest.approx(100 * (0.45 / final - 1), rel=1e-9)
+    assert overshoot_pct(time, level, 0.05) > 5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_over_the_last_window(order):
+    # a dip of 3% and a rise of 1% inside the last 0.2 s, in both orders; a 20% dip before it is left out
+    time = np.arange(0, 0.8, 1e-3)
+    level = np.full(time.size, 0.45)
+    level[500] = 0.45 * 0.8
+    level[650 if order > 0 else 700] = 0.45 * 0.97
+    level[700 if order > 0 else 650] = 0.45 * 1.01
+    assert final_spread_pct(time, level, 0.2, 0.05) == pytest.approx(4, rel=1e-6)
+
+
+def test_spread_of_a_short_or_garbled_envelope_fails():
+    time = np.arange(0, 0.15, 1e-3)
+    with pytest.raises(MeasureError):
+        final_spread_pct(time, np.full(time.size, 0.45), 0.2, 0.05)
+    time = np.arange(0, 0.8, 1e-3)
+    bad = np.full(time.size, 0.45)
+    bad[700] = np.inf
+    with pytest.raises(MeasureError):
+        final_spread_pct(time, bad, 0.2, 0.05)
+    with pytest.raises(MeasureError):
+        overshoot_pct(time, bad, 0.05)

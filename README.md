@@ -26,14 +26,25 @@ gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time 
 
 ## Ports
 
+The hard macro is xo32k, one GDS with its abstract LEF, and holds the five analog leaves and the clock buffer. xo_ctrl, which qualifies the clock, is soft logic: synthesisable SystemVerilog that is placed in the always-on domain beside the macro and closes on sky130hd by itself.
+
+**xo32k (hard macro)**
+
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | XIN, XOUT | analog | crystal pins |
 | IREF | analog input | 20 nA reference current sourced into the pin |
-| EN | input | enable, high to run. EN is also the only reset of the clock qualifier that follows, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C in the off bench of the results below, xo_reg extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
+| EN | input | enable, high to run. EN is also the only reset of xo_ctrl, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C in the off bench of the results below, xo_reg extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2 |
-| READY | output | high once CLK is valid, from xo_ctrl: it rises on the 16386th rising edge of CLK after EN rises (two edges of reset synchroniser, then 16384 counted, 0.5 s) and falls with EN at once. CLK must be used only while READY is high, because EN cuts CLK at once and can leave one short pulse. |
+
+**xo_ctrl (soft logic beside the macro)**
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | the macro's CLK |
+| EN | input | the macro's EN, also the only reset of xo_ctrl |
+| READY | output | high once CLK is valid. It rises on the 16386th rising edge of CLK after EN rises (two edges of reset synchroniser, then 16384 counted, 0.5 s) and falls with EN at once. CLK must be used only while READY is high, because EN cuts CLK at once and can leave one short pulse. |
 
 ## Results
 

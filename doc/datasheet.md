@@ -51,6 +51,10 @@ The leaf schematics, as drawn in xschem:
 
 ## Ports
 
+The hard macro is xo32k, one GDS with its abstract LEF, and holds the five analog leaves and the clock buffer. xo_ctrl, which qualifies the clock, is soft logic: synthesisable SystemVerilog that is placed in the always-on domain beside the macro and closes on sky130hd by itself.
+
+**xo32k (hard macro)**
+
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -58,6 +62,13 @@ The leaf schematics, as drawn in xschem:
 | IREF | analog input | 20 nA reference current sourced into the pin (16 to 24 nA, see Reference current) |
 | EN | input | enable, 1.8 V CMOS, high to run. EN is also the only reset of xo_ctrl, whose flip-flops power up in any state. The power-on reset must hold EN low until VDD has settled, and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2, held low while EN is low |
+
+**xo_ctrl (soft logic beside the macro)**
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | the macro's CLK |
+| EN | input | the macro's EN, also the only reset of xo_ctrl |
 | READY | output | high once CLK is valid. It rises on the 16386th rising edge of CLK after EN rises and falls with EN at once. |
 
 ## Operation
