@@ -444,14 +444,24 @@ foreach x {1.21 188.79} {
 hwire m1 $yR 0.2 1.37 0.32
 hwire m1 $yR 188.63 189.8 0.32
 
+# nb, VDD and cm up to the top edge, where the macro's wiring meets them
+set yEdge [expr {$H - 0.2}]
+via 80.0 [expr {$yS - 0.62}] 1 4
+vwire m4 80.0 [expr {$yS - 0.62}] $yEdge 0.6
+via 104.0 $yVdd 2 4
+hwire m4 $yVdd 104.0 125.0 0.6
+vwire m4 125.0 $yVdd $yEdge 0.6
+via 115.0 $yCm 2 3
+vwire m3 115.0 $yCm $yEdge 0.5
+
 # ports
 port_label VSS m1 0.5 100.0
-port_label VDD m2 104.0 $yVdd
+port_label VDD m4 125.0 [expr {$yEdge - 0.3}]
 port_label XIN m2 0.5 160.0
 port_label XOUT m2 189.5 160.0
 port_label tail_ref m2 181.5 40.0
-port_label nb m1 80.0 [expr {$yS - 0.62}]
-port_label cm m2 80.0 $yCm
+port_label nb m4 80.0 [expr {$yEdge - 0.3}]
+port_label cm m3 115.0 [expr {$yEdge - 0.3}]
 
 select top cell
 box values 0 0 [u $W] [u $H]
