@@ -58,6 +58,7 @@ build/layout/%.gds: layout/%.tcl
 
 # The top reads the drawn leaves and writes the macro's GDS and its abstract LEF.
 build/layout/xo32k.gds: $(DRAWN:%=build/layout/%.gds)
+build/layout/xo32k.lef: build/layout/xo32k.gds
 
 # layout pictures for the datasheet, drawn by KLayout's Python module
 PYTHON_EXE ?= python3
