@@ -62,9 +62,14 @@ def pending_rows(name):
 
 def netlist_text(config):
     data = tomllib.loads(config.read_text())
+    library = data.get("library", {})
     drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
-    if data.get("library", {}).get("layout"):
+    if library.get("layout") and len(library.get("cells", [])) > 1:
+        return "every leaf extracted, estimated wire loads between the blocks"
+    if library.get("layout"):
         return "extracted layout"
+    if drawn == library.get("cells"):
+        return "the whole macro extracted as one layout"
     if drawn:
         return f"{' and '.join(drawn)} extracted, the other blocks schematic"
     return "schematic"
@@ -82,15 +87,21 @@ def source_of(config, row):
     return f"transistors, {netlist_text(config)}"
 
 
+def values_of(name):
+    """{(row, corner): [(qualifier, value)]} of a configuration's last run."""
+    values = defaultdict(list)
+    with open(ROOT / "build" / "signoff" / name / "spec" / "values.csv") as source:
+        for entry in csv.DictReader(source):
+            corner, _, qualifier = entry["where"].partition(" ")
+            values[entry["row"], corner].append((qualifier, float(entry["value"])))
+    return values
+
+
 def table(config, with_source=False):
     name = config.stem
     folder = ROOT / "build" / "signoff" / name
     report = json.loads((folder / "report.json").read_text())
-    values = defaultdict(list)
-    with open(folder / "spec" / "values.csv") as source:
-        for entry in csv.DictReader(source):
-            corner, _, qualifier = entry["where"].partition(" ")
-            values[entry["row"], corner].append((qualifier, float(entry["value"])))
+    values = values_of(name)
     status = {item["name"]: item["status"] for item in report["checks"].get("spec", {}).get("items", [])}
     pending = pending_rows(name)
 
@@ -111,6 +122,22 @@ def table(config, with_source=False):
     return lines
 
 
+def wiring_table():
+    """The macro's own rows on the whole extracted layout, beside the same rows with estimated wiring."""
+    macro, leaves = values_of("xo32k_macro"), values_of("xo32k")
+    rows = [row["name"] for row in rows_of(ROOT / "signoff" / "xo32k_macro.toml")]
+    lines = ["**Drawn wiring against the estimate**: each row of xo32k_macro (the whole macro extracted as one) "
+             "beside the same row of xo32k (every leaf extracted, estimated wire loads between the blocks).", "",
+             "| Row | " + " | ".join(f"{corner} macro | {corner} estimate" for corner in CORNERS) + " |",
+             "|---|" + "---|---|" * len(CORNERS)]
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            cells += [cell(macro.get((row, corner), [])), cell(leaves.get((row, corner), []))]
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def write_between(path, lines):
     text = path.read_text()
     if BEGIN not in text or END not in text:
@@ -127,9 +154,10 @@ def main():
     commit = sys.argv[1] if len(sys.argv) > 1 else subprocess.run(
         ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     preface = (f"From `make check` (`signoff run` on every configuration in signoff/) at commit {commit}, "
-               f"written on {datetime.date.today().isoformat()}. In xo32k, xo_core and xo_reg are their extracted "
-               "layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty "
-               "cell is a row that is not run at that corner, and a pending row is on signoff/pending.")
+               f"written on {datetime.date.today().isoformat()}. Extraction is capacitance only. In xo32k every leaf "
+               "is its extracted layout and the nets between the blocks carry estimated wire loads, while "
+               "xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not "
+               "run at that corner, and a pending row is on signoff/pending.")
     for config in configs:
         if not (ROOT / "build" / "signoff" / config.stem / "report.json").exists():
             sys.exit(f"results: no signoff run of {config.name}; run make check first")
@@ -137,7 +165,7 @@ def main():
         lines = [BEGIN, "", preface, ""]
         for config in configs:
             lines += table(config, with_source) + [""]
-        lines.append(END)
+        lines += wiring_table() + ["", END]
         write_between(path, lines)
 
 
