@@ -48,7 +48,7 @@ The hard macro is xo32k, one GDS with its abstract LEF, and holds the five analo
 
 ## Results
 
-The macro meets every transistor row of the specification at tt, ss_0C and ff_70C with xo_core and xo_reg extracted from their layouts, and the rows of its own drawn blocks. The start-up rows come from the Verilog-A model (model/xo32k_model.va), which the model bench fits at each corner to block simulations of the same netlists and compares with the extracted core at start-up bias. xo_ctrl passes its logic bench and reset test in Icarus and goes through the stock OpenROAD flow for sky130hd. The datasheet is doc/datasheet.md, the crossing runs of the specification's ranges are in doc/crossings.md, and the design review table with its findings is doc/design_review.rst.
+The macro meets every transistor row of the specification at tt, ss_0C and ff_70C with every leaf extracted from its layout, and the rows of each drawn block. The whole macro is drawn too (layout/xo32k.tcl): its main rows hold on the macro extracted as one, wiring and all, and the last table below sets them beside the same rows with the estimated wiring. The start-up rows come from the Verilog-A model (model/xo32k_model.va), which the model bench fits at each corner to block simulations of the same netlists and compares with the extracted core at start-up bias. xo_ctrl passes its logic bench and reset test in Icarus and goes through the stock OpenROAD flow for sky130hd. The datasheet is doc/datasheet.md, the crossing runs of the specification's ranges are in doc/crossings.md, and the design review table with its findings is doc/design_review.rst.
 
 The frequency error is the end farther from zero of two 100-cycle runs that bracket the regulated amplitude (0.3 V growing, 0.7 V decaying). It is fitted through the pin crossings of the last 50 cycles and corrected by a reference crystal on the same time steps. The clock's edge count and duty cycle come from 8 further cycles of each run at a step of T/1000, because at T/200 the squarer's few-fF nodes can be stepped over. Supply current is the macro's own VDD pin plus the reference source's current, the larger of the two runs.
 
@@ -115,7 +115,9 @@ make steady     # the main job: the steady bench at typical (CORNER=ss_0C or ff_
 make check      # the measurement tests, then the whole sign-off
 ```
 
-`make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws xo_core and xo_reg into build/layout, and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
+`make steady` runs the nominal case alone and prints its figures. On a clean clone at commit c37af55 it took 119 s of wall time with an empty HOME. The bench itself runs on one core and took 88 s of that in a separate run (`signoff sim signoff/xo32k.toml steady --corner tt --samples 0`), so the virtual environment, the netlists and the layouts take about 30 s. `make steady SAMPLES=10` adds the ten fixed-seed mismatch samples of the steady rows, eleven runs in all.
+
+`make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws the five leaves and the macro into build/layout (the macro's GDS and its abstract LEF, build/layout/xo32k.lef), and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
 
 The datasheet's records are made outside CI and committed with the runs named: `make crystal-table`, `make supply-sweep`, `make duty-sweep` and `make noise` write doc/crystal_table.md, doc/supply_sweep.md, doc/duty_sweep.md and doc/noise.md, and `make startup-transistor` runs the whole macro on transistors from a 50 mV kick to its settled amplitude (about 90 minutes on one core) and writes doc/startup_transistor.md. `make datasheet-plots` and `make startup-plot` draw the curves from those records and from `make startup-model` at each corner (and `CORNER=tt KICK_MV=50`). `make schematic-png` draws the leaf schematics with xschem under xvfb-run and ImageMagick, and `make xo_ctrl-png` draws xo_ctrl from the last `make flow`.
 
@@ -126,7 +128,7 @@ The datasheet's records are made outside CI and committed with the runs named: `
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending. |
 | ngspice | every bench |
 | xschem | netlists the leaf cells into build/xschem |
-| Magic | draws xo_core and xo_reg from the kit's device generators; extraction and DRC under signoff |
+| Magic | draws the leaves from the kit's device generators and places and wires them into the macro, and writes its LEF; extraction and DRC under signoff |
 | Netgen, KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module draws the layout pictures |
 | sky130A under $PDK_ROOT | devices, models and the hd standard cells |
 | OpenVAF | compiles the Verilog-A model for ngspice |
@@ -139,14 +141,14 @@ The datasheet's records are made outside CI and committed with the runs named: `
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells xo_core, xo_load, xo_bias, xo_reg, xo_squarer |
-| layout | one Magic script for each drawn block, xo_core and xo_reg |
+| layout | one Magic script for each leaf, and xo32k.tcl, which places and wires them into the macro |
 | rtl | xo_ctrl, the clock qualifier |
 | model | the Verilog-A model of the macro |
 | flow | xo_ctrl's configuration and constraints for the OpenROAD flow |
-| spice | the top, xo32k, with the estimated wire loads of the nets between blocks |
+| spice | the top, xo32k, and the estimated wire loads of the nets between blocks, which the Makefile adds to a copy of the top for the benches of the leaves |
 | benches | the bench fixture, one deck for each bench, their post scripts, model/ with the model bench's decks, logic/ with xo_ctrl's testbenches, and blocks/ for block testbenches |
 | measure | measurement code of the benches, the model's fit and the flow's reports |
 | tests | tests of the measurement code, the bare-crystal check of the benches' time steps, and faults/ with the planted faults |
-| signoff | the configurations (xo32k, and xo_core and xo_reg as drawn blocks), the copies of the locked rows, and the pending list |
+| signoff | the configurations (xo32k with every leaf extracted, xo32k_macro for the whole drawn macro, and one for each drawn leaf), the copies of the locked rows, and the pending list |
 | scripts | the crossing runs, the results table, the layout pictures and the bench run times |
 | doc | datasheet, design review table, design failures, crossing runs, and the pictures of the schematics, layouts and main curves |

@@ -32,9 +32,9 @@ An NMOS pair in weak inversion drives the crystal, which floats between the two 
 |---|---|---|
 | xo_core | pair M1 and M2 (10/1), loads M3 and M4 (2/20), gate bias 20 Mohm, Cc 2.1 pF, split tail M5a and M5b (8 units each) with Cs and Rs, common-mode averaging (2 x 40 Mohm with 1.1 pF bypass) and follower, tail mirror M6 with Rf and Cf | drawn, extracted |
 | xo_reg | detector followers on XIN and XOUT with a 2 pF hold capacitor, reference followers on cm with an offset resistor, comparator pair and boost mirror, EN switches | drawn, extracted |
-| xo_bias | IREF diode, mirrors for the tail reference (10 nA), the sinks and the loads, EN switches | schematic |
-| xo_squarer | hysteretic NMOS comparator, current-starved inverter, sky130_fd_sc_hd__buf_2 | schematic |
-| xo_load | 12 pF of cap_mim_m3_1 on each pin | schematic |
+| xo_bias | IREF diode, a 1:1 mirror into a pb diode of two parallel units, the tail reference (10 nA) from one of them, EN switches | drawn, extracted |
+| xo_squarer | hysteretic NMOS comparator, current-starved inverter, sky130_fd_sc_hd__buf_2 | drawn, extracted |
+| xo_load | 12 pF of cap_mim_m3_1 on each pin | drawn, extracted |
 | xo_ctrl | reset synchroniser and 14-bit counter for READY | RTL, placed and routed on sky130hd |
 
 The leaf schematics, as drawn in xschem:
@@ -87,7 +87,7 @@ The balanced form comes from the SiGe BiCMOS oscillators around an above-IC FBAR
 
 **Bipolar stages became nfet_01v8 devices in weak inversion.** A bipolar pair gets its transconductance from its collector current with no slope factor, and its bases are biased through resistors that carry base current. The MOS pair runs at about 180 nA a side with a W/L of 10/1, where gm is about 4.7 uS at tt (gm/I of 26 per volt, from the model bench's fit to the extracted pair, `make startup-model CORNER=tt` at commit 1afb0bc). The gates draw no DC current, so each can be biased from its own drain through 20 Mohm of res_xhigh_po. The split tail uses the source transconductance, which is n times gm (n is 1.2 in the model's fit), and the sources carry Cs and Rs in place of the shared tail of the SiGe design, which would make the capacitively coupled pair a multivibrator. The weak-inversion pair also sets the amplitude detector's law: the hold node of a weak-inversion follower rises by n UT ln I0(A/(n UT)) for a swing A on each pin.
 
-**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM (ten 1.2 pF units) to VSS. The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included, from the extracted core in the negres bench's AC run) and makes the frequency follow the amplitude (see Frequency against supply).
+**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM to VSS (ten 23.78 um units, 12.0 pF extracted at tt in xo_load's own run). The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included, from the extracted core in the negres bench's AC run) and makes the frequency follow the amplitude (see Frequency against supply).
 
 **The tail capacitor, which filtered current-source noise, now also low-passes the amplitude loop.** Cf (14.4 pF of MIM) sits on the tail mirror's gate line behind Rf (20 Mohm of res_xhigh_po). It still filters the noise of the mirror and of the regulator's boost, and it is now a pole of the amplitude loop as well, at 0.39 ms at tt (0.49 ms at ss_0C, 0.31 ms at ff_70C, from the model bench's fit to the extracted core, `make startup-model` at commit 1afb0bc). The slowest part of that loop is the crystal's own envelope, whose time constant is tens of milliseconds, so the loop settles without overshoot. In the model the envelope still approached its final value from below with the tail filter 30 times slower.
 
@@ -361,8 +361,30 @@ Source: the crossing runs from `make crossings` at commit e02b27a (record: Cross
 
 ## Layout
 
-xo_core and xo_reg are drawn by one Magic script each (layout/), from the kit's device generators. In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. Both pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`.
+The hard macro is 218 x 486 um (0.106 mm2). Every leaf is drawn by a Magic script of its own (layout/) from the kit's device generators, and layout/xo32k.tcl places the five leaves, wires the nets between them and writes the GDS and an abstract LEF (`make layout`, build/layout/). The floorplan follows the signal. The two load arrays sit at the bottom, xo_core above them on the macro's axis, and the squarer, xo_reg and xo_bias in a row over the core, with the bias lines in a channel between the squarer and xo_reg. XIN and XOUT run up the left and right edges from the load arrays past the core's pins to two buses over the core. Each trunk is the mirror image of the other, and the buses are of equal length, the XOUT bus carrying a short stub past the squarer for that. CLK leaves the squarer at its top and goes straight to the top edge, clear of both pins.
+
+VSS is a ring on metal4 round the macro and VDD a ring on metal5 over it. Straps on the same metals reach every block: the core's first-metal frame from both side rings, the load arrays' bottom plates from the bottom ring, and a metal4 VSS strap and a metal5 VDD strap down the bias channel for xo_reg, xo_bias and the core's VDD. Every leaf taps its own substrate and wells.
+
+| Pin | Metal | Place (um, origin at the lower left) |
+|---|---|---|
+| VDD | metal5 | ring round the macro, 3 um wide |
+| VSS | metal4 | ring round the macro, 3 um wide, under the VDD ring |
+| XIN | metal3 | left edge, y 275.6 to 276.4 |
+| XOUT | metal3 | right edge, y 275.6 to 276.4 |
+| IREF | metal3 | right edge, y 473.5 to 473.9 |
+| EN | metal3 | right edge, y 475.9 to 476.3 |
+| CLK | metal3 | top edge, x 115.1 to 115.7 |
+
+In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two arrays of ten 23.78 um MIM units are mirror images about the axis, with their bottom plates on VSS and an open column between them for a later trim bank. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, so the units are drawn 2.3% smaller than the first 24.35 um to give 12.0 pF a pin extracted (11.45 pF in the schematic). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above).
+
+![xo32k layout](xo32k_layout.png)
 
 ![xo_core layout](xo_core_layout.png)
 
 ![xo_reg layout](xo_reg_layout.png)
+
+![xo_load layout](xo_load_layout.png)
+
+![xo_bias layout](xo_bias_layout.png)
+
+![xo_squarer layout](xo_squarer_layout.png)
