@@ -17,6 +17,14 @@ model``, xo_core and xo_reg extracted) on 2026-12-23 before their fixes, and the
 fix come from ``signoff run`` at commit cca3ae1. F15 comes from model runs with the tail filter's time
 constant scaled by hand in the fitted card, and F16 from the flow bench.
 
+The landing that completed the specification was then reviewed on a clean clone, findings R29 to
+R31, and the plan beyond the specification (the whole macro drawn, a load trim bank and a drive
+input) had a review of its own, findings R32 to R38. R32 to R38 belong to the load trim bank and the
+drive input, which are not built yet, and stay open until that work lands. F17 and F18 came up while
+xo_load, xo_bias and xo_squarer were drawn, and their figures are from ``signoff run`` of each
+block's own configuration on 2026-12-23. The covering runs of R29 to R31 and F17 to F19 are in
+``make check`` at commit 54250b4.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 32 20
@@ -364,3 +372,60 @@ constant scaled by hand in the fitted card, and F16 from the flow bench.
      - The flow runs with a hold margin of 0.3 ns and adds two hold buffers: 0.956 ns slow and
        0.295 ns fast.
      - logic_hold_fast, logic_hold_slow
+   * - R29
+     - startup_settling reads 4.999 to 5.000% at every corner, because an approach from below reads
+       its own entry into the band, so the row shows a pass with no margin and a small overshoot
+       would not show.
+     - minor
+     - The row stays. The model bench also prints the envelope's overshoot above its final level
+       (overshoot_pct) and its peak-to-peak over the last 0.2 s (final_spread_pct), and the
+       datasheet gives both beside the row: 0.016, 0.043 and 0.012% of
+       overshoot and 0.41, 1.01 and 0.30% peak-to-peak at tt, ss_0C and ff_70C.
+     - model bench at every corner (printed figures)
+   * - R30
+     - ``make steady``, the README's first command, ran the bench's ten mismatch samples as well and
+       printed ranges.
+     - minor
+     - ``make steady`` runs the nominal case alone, and ``SAMPLES=10`` asks for the samples. On a
+       clean clone with an empty HOME it took 119 s at commit c37af55.
+     - the README's first command, timed on a clean clone
+   * - R31
+     - The README listed READY as a port of the macro, which holds no xo_ctrl.
+     - minor
+     - The README and the datasheet give one port table for the hard macro (VDD, VSS, XIN, XOUT,
+       IREF, EN, CLK) and one for xo_ctrl, the soft logic placed beside it.
+     - LVS of xo32k_macro, which compares exactly the hard macro's ports
+   * - R32 to R38
+     - Findings on the load trim bank and the drive input (the top of a centred bank, the drive
+       mode's reach, the bank's span and its agreement row, extra drive current, switching a bit,
+       and unit capacitors against large plates).
+     - open
+     - Not built yet. They are taken up with the trim bank in xo_load and DRIVE in xo_reg.
+     - the trim and drive rows, when built
+   * - F17
+     - xo_load drawn with the schematic's 24.35 um units extracted at 12.575 pF a pin, 4.8% above
+       the 12 pF that every bench assumed, because Magic adds the metal4-over-metal3 fringe to each
+       MIM.
+     - moderate
+     - Units of 23.78 um in the schematic and the layout: 11.45 pF a pin in the schematic and
+       12.00 pF extracted at tt.
+     - xo_load rows pin_capacitance_xin and pin_capacitance_xout
+   * - F18
+     - xo_bias's tail reference read 11.44, 11.06 and 11.87 nA at tt, ss_0C and ff_70C against its
+       design value of 10 nA: the series pair meant to halve the IREF diode's current gave 0.527 of
+       it, and the reference source's 1 Gohm put 21.0 to 21.5 nA into IREF.
+     - moderate
+     - A 1:1 copy of the IREF diode feeds a pb diode of two parallel units, and the tail reference
+       is one unit against the two, so each pb unit keeps its 10 nA. The row scales the tail current
+       to 20 nA entering IREF: 10.31, 10.05 and 10.55 nA.
+     - xo_bias row tail_reference; every row of xo32k with the new base
+   * - F19
+     - The nets between the blocks carried estimated wire loads until the top was drawn, so no
+       figure showed what the drawn wiring costs.
+     - check
+     - The whole macro is extracted as one in signoff/xo32k_macro.toml, and its rows stand beside
+       the same rows with the estimate (results tables). The drawn wiring moves the negative resistance
+       with the crystal by +0.1, 0.0 and +0.2%, the clock by at most 0.12 ppm and the supply
+       current by 0.1%, so the estimate held.
+     - xo32k_macro rows at every corner
+

@@ -107,10 +107,10 @@ for {set x [expr {$axis - 8.0}]} {$x <= $axis + 8.0} {set x [expr {$x + 2.0}]} {
 foreach y [list [expr {$yCore + 30.0}] [expr {$yCore + 130.0}] [expr {$yCore + 230.0}]] {
     hwire m1 $y $xStackL [expr {$xCore + 0.5}] 0.6
     via $xStackL $y 1 4
-    hwire m4 $y 0 $xStackL 1.0
+    hwire m4 $y [expr {$ring / 2}] $xStackL 1.0
     hwire m1 $y [expr {$xCore + 189.5}] $xStackR 0.6
     via $xStackR $y 1 4
-    hwire m4 $y $xStackR $W 1.0
+    hwire m4 $y $xStackR [expr {$W - $ring / 2}] 1.0
 }
 
 # XIN and XOUT: trunks up the channels from the load straps past xo_core's pins
@@ -207,10 +207,10 @@ vwire m2 $xPb [expr {$yTopRow + 13.1}] [reg_y 43.0]
 # squarer's supply rails to the left ring
 set ySqVss [expr {$yTopRow + 5.0}]
 via [expr {$xSquarer + 0.5}] $ySqVss 2 4
-hwire m4 $ySqVss 0 [expr {$xSquarer + 0.5}] 1.0
+hwire m4 $ySqVss [expr {$ring / 2}] [expr {$xSquarer + 0.5}] 1.0
 set ySqVdd [expr {$yTopRow + 20.0}]
 via [expr {$xSquarer + 1.9}] $ySqVdd 2 5
-hwire m5 $ySqVdd 0 [expr {$xSquarer + 1.9}] 1.7
+hwire m5 $ySqVdd [expr {$ring / 2}] [expr {$xSquarer + 1.9}] 1.7
 
 # CLK up to the top edge, away from the crystal pins
 set xClk [expr {$xSquarer + 32.49}]
@@ -241,7 +241,7 @@ hwire m5 $yBiasVdd $xVdd 141.5 1.7
 set yRegVdd [reg_y 38.145]
 hwire m1 $yRegVdd [expr {$xReg + 62.0}] $xStackR 0.23
 via $xStackR $yRegVdd 1 5
-hwire m5 $yRegVdd $xStackR $W 1.7
+hwire m5 $yRegVdd $xStackR [expr {$W - $ring / 2}] 1.7
 
 # ports of the hard macro
 set ports [list \

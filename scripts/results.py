@@ -79,7 +79,7 @@ def source_of(config, row):
     """Where a row's figure comes from."""
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        return "model, fitted to the extracted core and regulator"
+        return "model, fitted to block simulations of the extracted leaves"
     if bench == "logic":
         return "RTL, and a yosys netlist of the kit's cells, in Icarus"
     if bench == "flow":

@@ -54,30 +54,30 @@ The frequency error is the end farther from zero of two 100-cycle runs that brac
 
 <!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
 
-From `make check` (`signoff run` on every configuration in signoff/) at commit 6e4350f, written on 2026-12-23. In xo32k, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+From `make check` (`signoff run` on every configuration in signoff/) at commit 54250b4, written on 2026-12-23. Extraction is capacitance only. In xo32k every leaf is its extracted layout and the nets between the blocks carry estimated wire loads, while xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
 
-**xo32k** (verdict PASS, xo_core and xo_reg extracted, the other blocks schematic)
+**xo32k** (verdict PASS, every leaf extracted, estimated wire loads between the blocks)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| clock_typical | -100 to 100 ppm | -23.01 |  |  | pass |
-| clock | -100 to 100 ppm | -23.01 | -37.97 | 45.03 | pass |
-| supply_current | at most 0.8 uA | 0.4575 |  |  | pass |
-| negative_resistance | at least 350 kohm | 1508 | 1083 | 2157 | pass |
-| negative_resistance_with_crystal | at least 350 kohm | 678.2 | 576.6 | 713.4 | pass |
-| amplitude_grows | at least 0 % | 0.8988 | 0.7476 | 0.9269 | pass |
-| amplitude_decays | at least 0 % | 0.459 | 0.4854 | 0.4554 | pass |
-| drive_power | at most 0.1 uW | 0.04984 | 0.06099 | 0.04011 | pass |
-| duty_cycle | 40 to 60 % | 50.65 | 50.8 | 50.47 | pass |
-| duty_cycle_mismatch | 40 to 60 % | 47.96 to 52.81 (30 samples) |  |  | pass |
-| startup_time | at most 1.5 s | 0.3289 | 0.3934 | 0.3051 | pass |
+| clock_typical | -100 to 100 ppm | -23.09 |  |  | pass |
+| clock | -100 to 100 ppm | -23.09 | -37.45 | 39.82 | pass |
+| supply_current | at most 0.8 uA | 0.4536 |  |  | pass |
+| negative_resistance | at least 350 kohm | 1464 | 1064 | 2032 | pass |
+| negative_resistance_with_crystal | at least 350 kohm | 662.8 | 568.7 | 684 | pass |
+| amplitude_grows | at least 0 % | 0.8358 | 0.6946 | 0.8492 | pass |
+| amplitude_decays | at least 0 % | 0.4896 | 0.5095 | 0.4936 | pass |
+| drive_power | at most 0.1 uW | 0.05008 | 0.06074 | 0.04076 | pass |
+| duty_cycle | 40 to 60 % | 50.68 | 50.86 | 50.45 | pass |
+| duty_cycle_mismatch | 40 to 60 % | 47.39 to 53.06 (30 samples) |  |  | pass |
+| startup_time | at most 1.5 s | 0.3313 | 0.3899 | 0.3134 | pass |
 | startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass |
-| model_agreement | at most 10 % | 1.595 |  |  | pass |
-| core_stability | at most 10 % | 8.032e-05 | 6.35e-07 | 0.007853 | pass |
-| common_mode_stability | at most 25 % | 0.9675 | 0.9194 | 1.078 | pass |
-| power_up_start | at least 1 % | 12.73 | 11.54 | 13.27 | pass |
-| supply_current_stretch | at most 0.5 uA | 0.4575 |  |  | stretch, gates nothing |
-| supply_shift | at most 2 ppm | 0.0107 | 0.4804 | 1.103 | stretch, gates nothing |
+| model_agreement | at most 10 % | 1.31 |  |  | pass |
+| core_stability | at most 10 % | 8.081e-05 | 7.928e-07 | 0.00802 | pass |
+| common_mode_stability | at most 25 % | 0.9463 | 0.9196 | 1.055 | pass |
+| power_up_start | at least 1 % | 12.38 | 11.36 | 12.63 | pass |
+| supply_current_stretch | at most 0.5 uA | 0.4536 |  |  | stretch, gates nothing |
+| supply_shift | at most 2 ppm | 0.03002 | 0.9586 | 0.8949 | stretch, gates nothing |
 | logic_bench | at most 0 | 0 |  |  | pass |
 | logic_reset | at most 0 | 0 |  |  | pass |
 | logic_routed | at most 0 | 0 |  |  | pass |
@@ -85,24 +85,65 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 6
 | logic_hold_slow | at least 0 ns | 0.9559 |  |  | pass |
 | logic_setup_fast | at least 0 ns | 2.441e+04 |  |  | pass |
 | logic_hold_fast | at least 0 ns | 0.2949 |  |  | pass |
-| disabled_current | at most 10 nA | 0.1123 | 0.06625 | 4.111 | pass |
-| disabled_clock | -0.1 to 0.18 V | 4.672e-09 | 3.271e-09 | 3.588e-08 | pass |
-| amplitude_grows_mismatch | at least 0 % | 0.7199 to 1.004 (10 samples) |  |  | pass |
-| amplitude_decays_mismatch | at least 0 % | 0.4092 to 0.5172 (10 samples) |  |  | pass |
-| core_stability_reference | at most 10 % | 8.932e-05 (iref_na=16), 7.333e-05 (iref_na=24) | 1.047e-06 (iref_na=16), 3.064e-07 (iref_na=24) | 0.008688 (iref_na=16), 0.007247 (iref_na=24) | pass |
-| negative_resistance_with_crystal_reference | at least 350 kohm | 546.4 (iref_na=16), 806.4 (iref_na=24) | 465.6 (iref_na=16), 685 (iref_na=24) | 577.8 (iref_na=16), 835 (iref_na=24) | pass |
+| disabled_current | at most 10 nA | 0.1178 | 0.07041 | 4.118 | pass |
+| disabled_clock | -0.1 to 0.18 V | 4.658e-09 | 3.254e-09 | 3.589e-08 | pass |
+| amplitude_grows_mismatch | at least 0 % | 0.633 to 0.8763 (10 samples) |  |  | pass |
+| amplitude_decays_mismatch | at least 0 % | 0.4458 to 0.5316 (10 samples) |  |  | pass |
+| core_stability_reference | at most 10 % | 8.973e-05 (iref_na=16), 7.309e-05 (iref_na=24) | 1.683e-06 (iref_na=16), 1.017e-06 (iref_na=24) | 0.008904 (iref_na=16), 0.007391 (iref_na=24) | pass |
+| negative_resistance_with_crystal_reference | at least 350 kohm | 529.6 (iref_na=16), 791.4 (iref_na=24) | 456.2 (iref_na=16), 679.1 (iref_na=24) | 549.7 (iref_na=16), 804.8 (iref_na=24) | pass |
+
+**xo32k_macro** (verdict PASS, the whole macro extracted as one layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| negative_resistance_with_crystal | at least 350 kohm | 663.6 | 568.7 | 685.2 | pass |
+| amplitude_grows | at least 0 % | 0.8372 | 0.6954 | 0.8549 | pass |
+| amplitude_decays | at least 0 % | 0.4901 | 0.509 | 0.4925 | pass |
+| clock | -100 to 100 ppm | -22.97 | -37.4 | 39.86 | pass |
+| supply_current | at most 0.8 uA | 0.454 |  |  | pass |
+
+**xo_bias** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| tail_reference | 9 to 11 nA | 10.31 | 10.05 | 10.55 | pass |
 
 **xo_core** (verdict PASS, extracted layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| core_impedance | at least 350 kohm | 1433 | 1060 | 1976 | pass |
+| core_impedance | at least 350 kohm | 1573 | 1158 | 2215 | pass |
+
+**xo_load** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| pin_capacitance_xin | 11.64 to 12.36 pF | 12 |  |  | pass |
+| pin_capacitance_xout | 11.64 to 12.36 pF | 12 |  |  | pass |
+| pin_balance | -0.5 to 0.5 % | 0 | 0 | 0 | pass |
 
 **xo_reg** (verdict PASS, extracted layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
 | half_boost_amplitude | 0.3 to 0.7 V | 0.402 | 0.4478 | 0.3666 | pass |
+
+**xo_squarer** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status |
+|---|---|---|---|---|---|
+| squarer_duty | 45 to 55 % | 50.75 | 50.76 | 50.59 | pass |
+| squarer_edges | 4 to 4 | 4 | 4 | 4 | pass |
+
+**Drawn wiring against the estimate**: each row of xo32k_macro (the whole macro extracted as one) beside the same row of xo32k (every leaf extracted, estimated wire loads between the blocks).
+
+| Row | tt macro | tt estimate | ss_0C macro | ss_0C estimate | ff_70C macro | ff_70C estimate |
+|---|---|---|---|---|---|---|
+| negative_resistance_with_crystal | 663.6 | 662.8 | 568.7 | 568.7 | 685.2 | 684 |
+| amplitude_grows | 0.8372 | 0.8358 | 0.6954 | 0.6946 | 0.8549 | 0.8492 |
+| amplitude_decays | 0.4901 | 0.4896 | 0.509 | 0.5095 | 0.4925 | 0.4936 |
+| clock | -22.97 | -23.09 | -37.4 | -37.45 | 39.86 | 39.82 |
+| supply_current | 0.454 | 0.4536 |  |  |  |  |
 
 <!-- results end -->
 

@@ -1,6 +1,6 @@
 # gomquartzpierce datasheet
 
-gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It drives an off-chip quartz tuning fork as a balanced Pierce oscillator and delivers a CMOS clock (CLK) and a flag (READY) that tells the system when the clock can be used. At typical it draws 0.46 uA from VDD with a start-up margin of five on the bench crystal (70 kohm ESR, 3 fF, 1.5 pF, cut for a 6 pF load). Both figures are on transistors with xo_core and xo_reg extracted, rows supply_current and negative_resistance_with_crystal of the results table below.
+gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It drives an off-chip quartz tuning fork as a balanced Pierce oscillator and delivers a CMOS clock (CLK) and a flag (READY) that tells the system when the clock can be used. At typical it draws 0.45 uA from VDD with a start-up margin of five on the bench crystal (70 kohm ESR, 3 fF, 1.5 pF, cut for a 6 pF load). Both figures are on transistors with the whole macro extracted from its layout, rows supply_current and negative_resistance_with_crystal of xo32k_macro in the results tables below.
 
 An NMOS pair in weak inversion drives the crystal, which floats between the two drains (XIN and XOUT). Each drain drives the opposite gate through a MIM capacitor Cc, and each gate is biased from its own drain through 20 Mohm of res_xhigh_po. The tail is split in two halves joined by Cs (9.5 pF) in parallel with Rs (4 Mohm). At 32.768 kHz that source coupling gives the phase lead that keeps the negative resistance well above 350 kohm with the crystal's own shunt capacitance across the pins, and at low frequency it degenerates the pair so that it can't latch or relax. An amplitude regulator trims the tail once the oscillation has grown, a hysteretic comparator squares the pin signal into CLK, and a counter raises READY 0.5 s after enable.
 
@@ -97,30 +97,30 @@ Every row of the specification, the locked rows and the project's own rows, with
 
 <!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
 
-From `make check` (`signoff run` on every configuration in signoff/) at commit 6e4350f, written on 2026-12-23. In xo32k, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+From `make check` (`signoff run` on every configuration in signoff/) at commit 54250b4, written on 2026-12-23. Extraction is capacitance only. In xo32k every leaf is its extracted layout and the nets between the blocks carry estimated wire loads, while xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
 
-**xo32k** (verdict PASS, xo_core and xo_reg extracted, the other blocks schematic)
+**xo32k** (verdict PASS, every leaf extracted, estimated wire loads between the blocks)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
-| clock_typical | -100 to 100 ppm | -23.01 |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| clock | -100 to 100 ppm | -23.01 | -37.97 | 45.03 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| supply_current | at most 0.8 uA | 0.4575 |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| negative_resistance | at least 350 kohm | 1508 | 1083 | 2157 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| negative_resistance_with_crystal | at least 350 kohm | 678.2 | 576.6 | 713.4 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| amplitude_grows | at least 0 % | 0.8988 | 0.7476 | 0.9269 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| amplitude_decays | at least 0 % | 0.459 | 0.4854 | 0.4554 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| drive_power | at most 0.1 uW | 0.04984 | 0.06099 | 0.04011 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| duty_cycle | 40 to 60 % | 50.65 | 50.8 | 50.47 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| duty_cycle_mismatch | 40 to 60 % | 47.96 to 52.81 (30 samples) |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| startup_time | at most 1.5 s | 0.3289 | 0.3934 | 0.3051 | pass | model, fitted to the extracted core and regulator |
-| startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass | model, fitted to the extracted core and regulator |
-| model_agreement | at most 10 % | 1.595 |  |  | pass | model, fitted to the extracted core and regulator |
-| core_stability | at most 10 % | 8.032e-05 | 6.35e-07 | 0.007853 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| common_mode_stability | at most 25 % | 0.9675 | 0.9194 | 1.078 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| power_up_start | at least 1 % | 12.73 | 11.54 | 13.27 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| supply_current_stretch | at most 0.5 uA | 0.4575 |  |  | stretch, gates nothing | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| supply_shift | at most 2 ppm | 0.0107 | 0.4804 | 1.103 | stretch, gates nothing | model, fitted to the extracted core and regulator |
+| clock_typical | -100 to 100 ppm | -23.09 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| clock | -100 to 100 ppm | -23.09 | -37.45 | 39.82 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_current | at most 0.8 uA | 0.4536 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance | at least 350 kohm | 1464 | 1064 | 2032 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance_with_crystal | at least 350 kohm | 662.8 | 568.7 | 684 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_grows | at least 0 % | 0.8358 | 0.6946 | 0.8492 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_decays | at least 0 % | 0.4896 | 0.5095 | 0.4936 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| drive_power | at most 0.1 uW | 0.05008 | 0.06074 | 0.04076 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| duty_cycle | 40 to 60 % | 50.68 | 50.86 | 50.45 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| duty_cycle_mismatch | 40 to 60 % | 47.39 to 53.06 (30 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| startup_time | at most 1.5 s | 0.3313 | 0.3899 | 0.3134 | pass | model, fitted to block simulations of the extracted leaves |
+| startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass | model, fitted to block simulations of the extracted leaves |
+| model_agreement | at most 10 % | 1.31 |  |  | pass | model, fitted to block simulations of the extracted leaves |
+| core_stability | at most 10 % | 8.081e-05 | 7.928e-07 | 0.00802 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| common_mode_stability | at most 25 % | 0.9463 | 0.9196 | 1.055 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| power_up_start | at least 1 % | 12.38 | 11.36 | 12.63 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_current_stretch | at most 0.5 uA | 0.4536 |  |  | stretch, gates nothing | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_shift | at most 2 ppm | 0.03002 | 0.9586 | 0.8949 | stretch, gates nothing | model, fitted to block simulations of the extracted leaves |
 | logic_bench | at most 0 | 0 |  |  | pass | RTL, and a yosys netlist of the kit's cells, in Icarus |
 | logic_reset | at most 0 | 0 |  |  | pass | RTL, and a yosys netlist of the kit's cells, in Icarus |
 | logic_routed | at most 0 | 0 |  |  | pass | routed layout, OpenSTA |
@@ -128,24 +128,65 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 6
 | logic_hold_slow | at least 0 ns | 0.9559 |  |  | pass | routed layout, OpenSTA |
 | logic_setup_fast | at least 0 ns | 2.441e+04 |  |  | pass | routed layout, OpenSTA |
 | logic_hold_fast | at least 0 ns | 0.2949 |  |  | pass | routed layout, OpenSTA |
-| disabled_current | at most 10 nA | 0.1123 | 0.06625 | 4.111 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| disabled_clock | -0.1 to 0.18 V | 4.672e-09 | 3.271e-09 | 3.588e-08 | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| amplitude_grows_mismatch | at least 0 % | 0.7199 to 1.004 (10 samples) |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| amplitude_decays_mismatch | at least 0 % | 0.4092 to 0.5172 (10 samples) |  |  | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| core_stability_reference | at most 10 % | 8.932e-05 (iref_na=16), 7.333e-05 (iref_na=24) | 1.047e-06 (iref_na=16), 3.064e-07 (iref_na=24) | 0.008688 (iref_na=16), 0.007247 (iref_na=24) | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
-| negative_resistance_with_crystal_reference | at least 350 kohm | 546.4 (iref_na=16), 806.4 (iref_na=24) | 465.6 (iref_na=16), 685 (iref_na=24) | 577.8 (iref_na=16), 835 (iref_na=24) | pass | transistors, xo_core and xo_reg extracted, the other blocks schematic |
+| disabled_current | at most 10 nA | 0.1178 | 0.07041 | 4.118 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| disabled_clock | -0.1 to 0.18 V | 4.658e-09 | 3.254e-09 | 3.589e-08 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_grows_mismatch | at least 0 % | 0.633 to 0.8763 (10 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_decays_mismatch | at least 0 % | 0.4458 to 0.5316 (10 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| core_stability_reference | at most 10 % | 8.973e-05 (iref_na=16), 7.309e-05 (iref_na=24) | 1.683e-06 (iref_na=16), 1.017e-06 (iref_na=24) | 0.008904 (iref_na=16), 0.007391 (iref_na=24) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance_with_crystal_reference | at least 350 kohm | 529.6 (iref_na=16), 791.4 (iref_na=24) | 456.2 (iref_na=16), 679.1 (iref_na=24) | 549.7 (iref_na=16), 804.8 (iref_na=24) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+
+**xo32k_macro** (verdict PASS, the whole macro extracted as one layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| negative_resistance_with_crystal | at least 350 kohm | 663.6 | 568.7 | 685.2 | pass | transistors, the whole macro extracted as one layout |
+| amplitude_grows | at least 0 % | 0.8372 | 0.6954 | 0.8549 | pass | transistors, the whole macro extracted as one layout |
+| amplitude_decays | at least 0 % | 0.4901 | 0.509 | 0.4925 | pass | transistors, the whole macro extracted as one layout |
+| clock | -100 to 100 ppm | -22.97 | -37.4 | 39.86 | pass | transistors, the whole macro extracted as one layout |
+| supply_current | at most 0.8 uA | 0.454 |  |  | pass | transistors, the whole macro extracted as one layout |
+
+**xo_bias** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| tail_reference | 9 to 11 nA | 10.31 | 10.05 | 10.55 | pass | transistors, extracted layout |
 
 **xo_core** (verdict PASS, extracted layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
-| core_impedance | at least 350 kohm | 1433 | 1060 | 1976 | pass | transistors, extracted layout |
+| core_impedance | at least 350 kohm | 1573 | 1158 | 2215 | pass | transistors, extracted layout |
+
+**xo_load** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| pin_capacitance_xin | 11.64 to 12.36 pF | 12 |  |  | pass | transistors, extracted layout |
+| pin_capacitance_xout | 11.64 to 12.36 pF | 12 |  |  | pass | transistors, extracted layout |
+| pin_balance | -0.5 to 0.5 % | 0 | 0 | 0 | pass | transistors, extracted layout |
 
 **xo_reg** (verdict PASS, extracted layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
 | half_boost_amplitude | 0.3 to 0.7 V | 0.402 | 0.4478 | 0.3666 | pass | transistors, extracted layout |
+
+**xo_squarer** (verdict PASS, extracted layout)
+
+| Row | Limit | tt | ss_0C | ff_70C | Status | Source |
+|---|---|---|---|---|---|---|
+| squarer_duty | 45 to 55 % | 50.75 | 50.76 | 50.59 | pass | transistors, extracted layout |
+| squarer_edges | 4 to 4 | 4 | 4 | 4 | pass | transistors, extracted layout |
+
+**Drawn wiring against the estimate**: each row of xo32k_macro (the whole macro extracted as one) beside the same row of xo32k (every leaf extracted, estimated wire loads between the blocks).
+
+| Row | tt macro | tt estimate | ss_0C macro | ss_0C estimate | ff_70C macro | ff_70C estimate |
+|---|---|---|---|---|---|---|
+| negative_resistance_with_crystal | 663.6 | 662.8 | 568.7 | 568.7 | 685.2 | 684 |
+| amplitude_grows | 0.8372 | 0.8358 | 0.6954 | 0.6946 | 0.8549 | 0.8492 |
+| amplitude_decays | 0.4901 | 0.4896 | 0.509 | 0.5095 | 0.4925 | 0.4936 |
+| clock | -22.97 | -23.09 | -37.4 | -37.45 | 39.86 | 39.82 |
+| supply_current | 0.454 | 0.4536 |  |  |  |  |
 
 <!-- results end -->
 
@@ -179,22 +220,24 @@ The bench then compares the model with the extracted core on the impedance betwe
 
 | Figure | tt | ss_0C | ff_70C |
 |---|---|---|---|
-| core impedance at start-up bias, extracted / model (kohm) | 1508 / 1532 | 1083 / 1096 | 2157 / 2191 |
-| model's error on it, row model_agreement (%) | 1.6 | 1.3 | 1.6 |
-| with the crystal's C0 and the pads, extracted / model (kohm) | 679 / 677 | 577 / 578 | 713 / 702 |
-| model's error on it (%) | 0.3 | 0.2 | 1.5 |
-| time to 90% of the final amplitude, row startup_time (s) | 0.329 | 0.393 | 0.305 |
-| READY's margin, 0.5 s less that time (s) | 0.171 | 0.107 | 0.195 |
+| core impedance at start-up bias, extracted / model (kohm) | 1464 / 1483 | 1064 / 1077 | 2032 / 2052 |
+| model's error on it, row model_agreement (%) | 1.3 | 1.2 | 1.0 |
+| with the crystal's C0 and the pads, extracted / model (kohm) | 663 / 659 | 569 / 569 | 684 / 667 |
+| model's error on it (%) | 0.5 | 0.1 | 2.5 |
+| time to 90% of the final amplitude, row startup_time (s) | 0.331 | 0.390 | 0.313 |
+| READY's margin, 0.5 s less that time (s) | 0.169 | 0.110 | 0.187 |
 | largest deviation once within 5%, row startup_settling (%) | 4.999 | 5.000 | 4.999 |
-| settled amplitude, peak differential (V) | 0.480 | 0.467 | 0.486 |
-| frequency error at 1.62 V / 1.98 V (ppm) | -15.1 / -15.1 | -33.9 / -33.5 | +7.3 / +6.2 |
-| supply shift, stretch row supply_shift (ppm) | 0.01 | 0.48 | 1.10 |
-| tail half at start-up bias, 1.62 / 1.98 V (nA) | 174 / 187 | 170 / 184 | 177 / 190 |
+| highest point of the envelope above its final level (%) | 0.016 | 0.043 | 0.012 |
+| peak-to-peak of the envelope over the last 0.2 s (%) | 0.41 | 1.01 | 0.30 |
+| settled amplitude, peak differential (V) | 0.462 | 0.449 | 0.466 |
+| frequency error at 1.62 V / 1.98 V (ppm) | -15.1 / -15.1 | -33.8 / -32.9 | +6.1 / +5.3 |
+| supply shift, stretch row supply_shift (ppm) | 0.03 | 0.96 | 0.89 |
+| tail half at start-up bias, 1.62 / 1.98 V (nA) | 169 / 183 | 166 / 181 | 171 / 185 |
 | tail filter's time constant (ms) | 0.39 | 0.49 | 0.31 |
 
-Source: `make startup-model CORNER=tt` (and ss_0C, ff_70C) at commit 1afb0bc, the model fitted to block simulations with xo_core and xo_reg extracted, the other blocks schematic. The rows as judged by `signoff run` are in the results table above.
+Source: the model bench in `make check` at commit 54250b4, fitted to block simulations with every leaf extracted. The final level is the envelope's mean over the last 0.05 s of the run.
 
-The envelope approaches its final value from below at every corner, so the settling figure is the deviation at the first cycle inside the 5% band, just under 5%, and nothing after it is larger. An envelope that squegged would leave the band again and read far above 5%. The supply shift is small against its 2 ppm bar, but it is resolved only to about half a ppm: a run at commit cca3ae1 that took both ends of the supply range from the 1 mV kick gave 0.10, 0.88 and 0.52 ppm.
+The envelope approaches its final value from below at every corner, so the settling figure is the deviation at the first cycle inside the 5% band, just under 5%, and nothing after it is larger. The overshoot and the late peak-to-peak show the approach itself: the envelope never rises more than 0.05% above its final level, and over the last 0.2 s it still creeps up by 0.3 to 1.0%, most at ss_0C, where the amplitude loop is slowest. An envelope that squegged would leave the band again and read far above 5%. The supply shift is small against its 2 ppm bar, but it is resolved only to about half a ppm: a run at commit cca3ae1 that took both ends of the supply range from the 1 mV kick gave 0.10, 0.88 and 0.52 ppm.
 
 The model carries the frequency's dependence on amplitude. Preset to 0.34, 0.46 and 0.59 V at tt it gave +8, -8 and -25 ppm, against +10 ppm at 0.3 V and -23 ppm at 0.7 V in the steady bench on transistors (model runs of 20 ms from a preset motional current, at commit b725278, outside CI). Over the supply range the model moves by under 1 ppm at every corner, because the amplitude's rise with VDD cancels most of the direct pushing. The crossing runs on transistors (doc/crossings.md, tt at 1.62 and 1.98 V) moved by 4.7 ppm at 0.3 V and 0.7 ppm at 0.7 V between the two supplies. They hold the amplitude near its preset for 100 cycles, while the model lets it settle, so the transistor figures bound the shift at a fixed amplitude rather than measure it at the regulated one.
 
@@ -361,9 +404,11 @@ Source: the crossing runs from `make crossings` at commit e02b27a (record: Cross
 
 ## Layout
 
-The hard macro is 218 x 486 um (0.106 mm2). Every leaf is drawn by a Magic script of its own (layout/) from the kit's device generators, and layout/xo32k.tcl places the five leaves, wires the nets between them and writes the GDS and an abstract LEF (`make layout`, build/layout/). The floorplan follows the signal. The two load arrays sit at the bottom, xo_core above them on the macro's axis, and the squarer, xo_reg and xo_bias in a row over the core, with the bias lines in a channel between the squarer and xo_reg. XIN and XOUT run up the left and right edges from the load arrays past the core's pins to two buses over the core. Each trunk is the mirror image of the other, and the buses are of equal length, the XOUT bus carrying a short stub past the squarer for that. CLK leaves the squarer at its top and goes straight to the top edge, clear of both pins.
+The hard macro is 218 x 486 um (0.106 mm2, the size in its LEF). Every leaf is drawn by a Magic script of its own (layout/) from the kit's device generators, and layout/xo32k.tcl places the five leaves, wires the nets between them and writes the GDS and an abstract LEF (`make layout`, build/layout/). The floorplan follows the signal. The two load arrays sit at the bottom, xo_core above them on the macro's axis, and the squarer, xo_reg and xo_bias in a row over the core, with the bias lines in a channel between the squarer and xo_reg. XIN and XOUT run up the left and right edges from the load arrays past the core's pins to two buses over the core. Each trunk is the mirror image of the other, and the buses are of equal length, the XOUT bus carrying a short stub past the squarer for that. CLK leaves the squarer at its top and goes straight to the top edge, clear of both pins.
 
 VSS is a ring on metal4 round the macro and VDD a ring on metal5 over it. Straps on the same metals reach every block: the core's first-metal frame from both side rings, the load arrays' bottom plates from the bottom ring, and a metal4 VSS strap and a metal5 VDD strap down the bias channel for xo_reg, xo_bias and the core's VDD. Every leaf taps its own substrate and wells.
+
+The pins as the abstract LEF gives them (build/layout/xo32k.lef, written by `make layout`):
 
 | Pin | Metal | Place (um, origin at the lower left) |
 |---|---|---|
@@ -375,7 +420,7 @@ VSS is a ring on metal4 round the macro and VDD a ring on metal5 over it. Straps
 | EN | metal3 | right edge, y 475.9 to 476.3 |
 | CLK | metal3 | top edge, x 115.1 to 115.7 |
 
-In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two arrays of ten 23.78 um MIM units are mirror images about the axis, with their bottom plates on VSS and an open column between them for a later trim bank. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, so the units are drawn 2.3% smaller than the first 24.35 um to give 12.0 pF a pin extracted (11.45 pF in the schematic). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above).
+In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two arrays of ten 23.78 um MIM units are mirror images about the axis, with their bottom plates on VSS and an open column between them for a later trim bank. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, so the units are drawn 2.3% smaller than the first 24.35 um to give 12.0 pF a pin extracted (11.45 pF in the schematic). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above). Extracted flat, the macro costs the benches little: in `make check` at commit 54250b4 its steady bench took 101 to 108 s a corner, against 89 to 94 s with the leaves extracted apart, and the whole run of the eight cores took 18.3 minutes on a clean clone.
 
 ![xo32k layout](xo32k_layout.png)
 

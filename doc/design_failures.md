@@ -85,3 +85,23 @@ ngspice turns each res_xhigh_po body into a behavioural source, which makes no n
 ## Fault patch broken by the redrawn schematic
 
 The tails_joined fault patch edits xo_core.sch as text, so the redraw of the leaf schematics as circuits left it no longer applying, and signoff would have voided the fault. Its schematic hunk now relabels s2 as s1 on the redrawn drawing, which gives the same faulted netlist as before, and the CI run caught it again on negative_resistance_with_crystal.
+
+## Load arrays heavier once extracted
+
+xo_load was first drawn with the schematic's 24.35 um MIM units, and its pins extracted at 12.575 pF, 4.8% above the 12 pF that every bench had assumed. Magic adds the metal4-over-metal3 fringe across each MIM to the device, about 570 fF a pin. The units are now 23.78 um in the schematic and the layout, 11.45 pF a pin in the schematic and 12.00 pF extracted at tt.
+
+## Tail reference above its design value
+
+xo_bias's first row run gave 11.44, 11.06 and 11.87 nA of tail reference at tt, ss_0C and ff_70C against a design value of 10 nA. The series pair that was to halve the IREF diode's current gave 0.527 of it in the kit's model, its drain sat higher than the diode's, and the bench's reference source put 21.0 to 21.5 nA into IREF through its 1 Gohm. The half ratio now comes from parallel units: a 1:1 copy of the IREF diode feeds a pb diode of two units, and the tail reference is one unit against the two. Each pb unit still carries 10 nA, so the mirrors that hang off pb elsewhere keep their current. The row scales the tail current to exactly 20 nA entering IREF and reads 10.31, 10.05 and 10.55 nA.
+
+## Integer division in the layout scripts
+
+The first layouts of xo_bias and xo_squarer put the gate bars of their 1 um devices inside the source and drain pads, which gave metal1 spacing errors and, in xo_bias, LVS shorts of VSS to IREF and EN to en_b. Tcl divided integer widths and lengths (1/2 is 0). Both scripts now divide by 2.0.
+
+## Wells and rings of abutted devices
+
+Redrawn with a second pb diode unit, xo_bias's pfet row ended its n-well 0.44 um from the well of the pfet switches, under the 1.27 um spacing, so the two wells (both on VDD) are joined. In xo_squarer, two pfet rows of different lengths back to back on one guard ring placed their ring contacts at different pitches, and abutted devices left 0.05 um gaps in their ring metal. The rows now stand 0.6 um apart with metal1 and n-well filled between them, and a continuous metal1 rail runs over every row.
+
+## Fault patch that no longer reached the simulated netlist
+
+With the units resized, the load_doubled patch no longer applied to xo_load.sch, and once xo_load was simulated extracted a schematic-only patch would not have changed the netlist that the model bench simulates. The patch now draws twenty units in the layout as well as in the schematic, and the fault rebuilds xo_load's layout.
