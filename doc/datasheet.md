@@ -412,15 +412,15 @@ The pins as the abstract LEF gives them (build/layout/xo32k.lef, written by `mak
 
 | Pin | Metal | Place (um, origin at the lower left) |
 |---|---|---|
-| VDD | metal5 | ring round the macro, 3 um wide |
-| VSS | metal4 | ring round the macro, 3 um wide, under the VDD ring |
+| VDD | metal5 | right edge, x 215 to 218 over the full height, one side of the VDD ring |
+| VSS | metal4 | left edge, x 0 to 3 over the full height, one side of the VSS ring |
 | XIN | metal3 | left edge, y 275.6 to 276.4 |
 | XOUT | metal3 | right edge, y 275.6 to 276.4 |
 | IREF | metal3 | right edge, y 473.5 to 473.9 |
 | EN | metal3 | right edge, y 475.9 to 476.3 |
 | CLK | metal3 | top edge, x 115.1 to 115.7 |
 
-In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two arrays of ten 23.78 um MIM units are mirror images about the axis, with their bottom plates on VSS and an open column between them for a later trim bank. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, so the units are drawn 2.3% smaller than the first 24.35 um to give 12.0 pF a pin extracted (11.45 pF in the schematic). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above). Extracted flat, the macro costs the benches little: in `make check` at commit 54250b4 its steady bench took 101 to 108 s a corner, against 89 to 94 s with the leaves extracted apart, and the whole run of the eight cores took 18.3 minutes on a clean clone.
+In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two arrays of ten 23.78 um MIM units are mirror images about the axis, with their bottom plates on VSS and an open column between them for a later trim bank. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, so the units are drawn 2.3% smaller than the first 24.35 um to give 12.0 pF a pin extracted (11.45 pF in the schematic). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above). Extracted flat, the macro costs the benches little: in `make check` at commit 54250b4 its steady bench took 101 to 108 s a corner, against 89 to 94 s with the leaves extracted apart, and the whole of `make check` took 18.3 minutes on eight cores on a clean clone.
 
 ![xo32k layout](xo32k_layout.png)
 
