@@ -192,7 +192,7 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 
 ## Start-up and the model
 
-Start-up to the settled amplitude takes tens of thousands of carrier cycles, far too long for transistors in CI, so it is judged on a Verilog-A model of the macro (model/xo32k_model.va, compiled by OpenVAF). The model bench (`make startup-model CORNER=...`, bench `model` in signoff/xo32k.toml) fits the model at its corner to block simulations of the same netlists that the transistor benches use, with xo_core and xo_reg extracted, and then runs it on the bench crystal. Nothing is carried between corners or from one run to the next.
+Start-up to the settled amplitude takes tens of thousands of carrier cycles, far too long for transistors in CI, so it is judged on a Verilog-A model of the macro (model/xo32k_model.va, compiled by OpenVAF). The model bench (`make startup-model CORNER=...`, bench `model` in signoff/xo32k.toml) fits the model at its corner to block simulations of the same netlists that the transistor benches use, with every leaf extracted, and then runs it on the bench crystal. Nothing is carried between corners or from one run to the next.
 
 The model keeps the nodes that set the negative resistance. A core reduced to its pins can't exceed 1/(2 omega C), and a shared tail would be a multivibrator, so the model has both gates, both sources and the common-mode node:
 
@@ -286,7 +286,7 @@ The removal check from the synchroniser's output to the count's reset pins is th
 
 ## Crystal
 
-The sections below come from ngspice on transistors, outside CI. Unless a section says otherwise, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. Each section names the run behind its figures and the generated record that holds the full set.
+The sections below come from ngspice on transistors, outside CI. Their runs predate the drawing of xo_load, xo_bias and xo_squarer, so unless a section says otherwise, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. Each section names the run behind its figures and the generated record that holds the full set.
 
 The core is designed for a tuning fork of 70 kohm ESR, 3 fF motional capacitance and 1.5 pF shunt capacitance C0, cut for a 6 pF load. The shunt capacitance is what limits the crystals that it can start, because C0 sits across the pins in parallel with the core and cuts the negative resistance that the crystal's ESR meets. We keep a start-up margin of five, so the largest ESR is a fifth of the negative resistance with C0 and the pads across the pins, at start-up bias:
 
