@@ -1,5 +1,6 @@
 * duty: duty cycle of CLK at 0.3 V peak differential (amplitude_v), one mismatch sample a run
 .include fixture.sp
+.include register.sp
 
 * The start presets the motional current and the tail filter, found here from
 * the operating point and a short run.

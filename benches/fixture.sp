@@ -23,7 +23,7 @@ ven_in en_in 0 {disable*vdd}
 xen en_in 0 0 VDD_BENCH VDD_BENCH EN sky130_fd_sc_hd__inv_1
 
 * macro
-xdut VDD_MACRO 0 XIN XOUT IREF EN CLK xo32k
+xdut VDD_MACRO 0 XIN XOUT IREF EN CLK DRIVE TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo32k
 
 * pad and board on each crystal pin
 cpad_xin XIN 0 1p

@@ -21,6 +21,9 @@ from measure.startup import final_spread_pct, overshoot_pct, settle_band_pct, ti
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "xo32k_model.va"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# a measure that finds nothing keeps its old value, so it voids the run
+FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+\S+.*failed!", re.IGNORECASE)
 SUPPLY_RANGE = (1.62, 1.98)
 OMEGA = 2 * math.pi * 32768
 
@@ -48,9 +51,13 @@ def ngspice(deck, folder, text=None):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or FAILED.match(line)]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{folder / deck}: ngspice failed: {(errors or [f'exit {result.returncode}'])[0]}")
+
+    # An operating point that only the transient fallback found can leave a node anywhere.
+    if "transient op started" in log.lower():
+        raise MeasureError(f"{folder / deck}: the operating point converged only by ngspice's transient fallback")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -66,9 +73,14 @@ def need(figures, names, deck):
     return [figures[name] for name in names]
 
 
-def prepare(folder, supply, iref_na):
+def make_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
+def prepare(folder, supply, iref_na):
+    make_folder(folder)
+    shutil.copy(DECKS / "inputs.sp", folder / "inputs.sp")
     (folder / "corner.spice").write_text(
         f".include {os.environ['SIGNOFF_HEADER']}\n"
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
@@ -140,17 +152,15 @@ def characterise(folder, supply, iref_na, temp):
 
     # regulator: the staircase, then the stop
     ngspice("reg.sp", folder)
-    boost = read_table(folder / "boost.txt", "time", ["i(vtail_ref)", "v(amplitude)"], min_points=1000)
-    time, current = boost["time"], boost["i(vtail_ref)"]
-    means = []
-    for k, amplitude in enumerate(STAIRCASE):
-        window = (time > k * 1e-3 + 0.6e-3) & (time < (k + 1) * 1e-3)
-        if window.sum() < 50:
-            raise MeasureError(f"boost.txt: too few points at {amplitude} V")
-        means.append(current[window].mean())
+    time, current, means = staircase(folder / "boost.txt")
     regulator = fit_boost(np.array(STAIRCASE), np.array(means), ut)
     stopped = time >= STOP_TIME
     hold_rate, _ = fit_hold_rate(time[stopped] - time[stopped][0], current[stopped], regulator, ut, STOP_FROM)
+
+    # DRIVE high touches neither the base nor the detector, so those are held
+    _, _, means_drive = staircase(folder / "boost_drive.txt")
+    held = {name: regulator[name] for name in ("ibase", "nf")}
+    drive = fit_boost(np.array(STAIRCASE), np.array(means_drive), ut, held=held)
 
     reference_at_rest = means[0]
     card = {
@@ -161,26 +171,52 @@ def characterise(folder, supply, iref_na, temp):
         "iload0": tail_half, "mirror": tail_half / reference_at_rest, "tau_tail": tau_tail,
         "ibase": regulator["ibase"], "iboost": regulator["iboost"], "h0": regulator["h0"],
         "nc": regulator["nc"], "nf": regulator["nf"], "hold_rate": hold_rate, "ven": supply / 2,
+        "iboost_drive": drive["iboost"], "h0_drive": drive["h0"], "nc_drive": drive["nc"],
     }
-    (folder / "model_card.spice").write_text(
-        "* fitted by benches/model.py from the block simulations in this folder\n"
-        f".param supply={supply}\n"
-        f".temp {temp}\n"
-        ".model xo32k_fit xo32k_model\n" + "".join(f"+ {name}={value:.9g}\n" for name, value in card.items()))
+    write_card(folder, card, supply, temp)
     quality = {"pair_rms_log_error": pair["rms_log_error"], "network_rms_error": network["rms_relative_error"],
-               "boost_rms_error": regulator["rms_relative_error"], "gm_us": gm * 1e6, "gms_us": gms * 1e6,
+               "boost_rms_error": regulator["rms_relative_error"], "boost_drive_rms_error": drive["rms_relative_error"],
+               "iboost_na": regulator["iboost"] * 1e9, "iboost_drive_na": drive["iboost"] * 1e9,
+               "gm_us": gm * 1e6, "gms_us": gms * 1e6,
                "tail_half_na": tail_half * 1e9, "tau_tail_ms": tau_tail * 1e3, "hold_rate_v_per_s": hold_rate,
                "mirror_small_signal": rise / 1e-9}
     return card, quality
 
 
-def run_model(folder, ipre, length=RUN_S):
-    """The Verilog-A macro on the bench crystal: settled amplitude, frequency and envelope."""
-    shutil.copy(osdi_path, folder / "xo32k_model.osdi")
+def staircase(path):
+    """The tail reference current of reg.sp's run, and its mean over the settled part of each step."""
+    boost = read_table(path, "time", ["i(vtail_ref)", "v(amplitude)"], min_points=1000)
+    time, current = boost["time"], boost["i(vtail_ref)"]
+    means = []
+    for k, amplitude in enumerate(STAIRCASE):
+        window = (time > k * 1e-3 + 0.6e-3) & (time < (k + 1) * 1e-3)
+        if window.sum() < 50:
+            raise MeasureError(f"{path.name}: too few points at {amplitude} V")
+        means.append(current[window].mean())
+    return time, current, means
+
+
+def write_card(folder, card, supply, temp):
+    (folder / "model_card.spice").write_text(
+        "* fitted by benches/model.py from the block simulations in this folder\n"
+        f".param supply={supply}\n"
+        f".temp {temp}\n"
+        ".model xo32k_fit xo32k_model\n" + "".join(f"+ {name}={value:.9g}\n" for name, value in card.items()))
+
+
+def compile_model(folder):
+    osdi = folder / "xo32k_model.osdi"
+    subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], check=True, capture_output=True, timeout=300)
+    return osdi
+
+
+def run_model(folder, osdi, ipre, length=RUN_S, window=WINDOW_S):
+    """The Verilog-A macro on the bench crystal: amplitude and frequency over the last `window`, and the envelope."""
+    shutil.copy(osdi, folder / "xo32k_model.osdi")
     deck = (DECKS / "run.sp").read_text()
     changes = [(".param ipre=1.544n", f".param ipre={ipre:.6g}"),
                (f"tran 30.52u {RUN_S} 0", f"tran 30.52u {length} 0"),
-               (f"time lt {RUN_S - WINDOW_S:.6g}", f"time lt {length - WINDOW_S:.6g}")]
+               (f"time lt {RUN_S - WINDOW_S:.6g}", f"time lt {length - window:.6g}")]
     for old, new in changes:
         if old not in deck:
             raise MeasureError(f"{DECKS / 'run.sp'}: no {old!r} to set")
@@ -193,23 +229,23 @@ def run_model(folder, ipre, length=RUN_S):
     return amplitude, frequency, envelope
 
 
-def settled(envelope):
-    """True once the envelope has moved by less than 1% over its last 0.1 s."""
+def settled(envelope, tolerance=0.01):
+    """True once the envelope has moved by less than `tolerance` of itself over its last 0.1 s."""
     late = envelope["envelope"][envelope["time"] >= envelope["time"][-1] - 0.1]
-    return (late.max() - late.min()) < 0.01 * late.mean()
+    return (late.max() - late.min()) < tolerance * late.mean()
 
 
-def run_until_settled(folder, ipre, length=RUN_S):
+def run_until_settled(folder, osdi, ipre, length=RUN_S):
     # A core with little margin grows slowly, so its run is taken again, longer.
-    result = run_model(folder, ipre, length)
+    result = run_model(folder, osdi, ipre, length)
     if not settled(result[2]):
-        result = run_model(folder, ipre, LONG_RUN_S)
+        result = run_model(folder, osdi, ipre, LONG_RUN_S)
         if not settled(result[2]):
             raise MeasureError(f"{folder}/run.sp: the envelope has not settled after {LONG_RUN_S} s")
     return result
 
 
-if __name__ == "__main__":
+def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner_supply = float(os.environ["SIGNOFF_VDD"])
@@ -218,8 +254,7 @@ if __name__ == "__main__":
     # the specification's 1 mV kick, unless a comparison with a transistor run asks for another
     kick = KICK_A * float(os.environ.get("SIGNOFF_KICK_MV", "1"))
 
-    osdi_path = run / "xo32k_model.osdi"
-    subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi_path)], check=True, capture_output=True, timeout=300)
+    osdi = compile_model(run)
 
     supplies = sorted({corner_supply, *SUPPLY_RANGE})
     cards = {}
@@ -233,7 +268,7 @@ if __name__ == "__main__":
     folder = run / f"vdd_{corner_supply:.2f}"
     truth = ngspice("truth.sp", folder)
     core_kohm, crystal_kohm = need(truth, ["rneg_kohm", "rneg_with_crystal_kohm"], "truth.sp")
-    shutil.copy(osdi_path, folder / "xo32k_model.osdi")
+    shutil.copy(osdi, folder / "xo32k_model.osdi")
     model = ngspice("model_ac.sp", folder)
     model_core_kohm, model_crystal_kohm = need(model, ["model_rneg_kohm", "model_rneg_with_crystal_kohm"], "model_ac.sp")
     print(f"rneg_kohm = {core_kohm:.6g}")
@@ -244,7 +279,7 @@ if __name__ == "__main__":
     print(f"negres_with_crystal_error_pct = {100 * abs(model_crystal_kohm / crystal_kohm - 1):.6g}")
 
     # start-up from enable and the 1 mV kick, at the corner's supply
-    amplitude, frequency, envelope = run_until_settled(folder, kick)
+    amplitude, frequency, envelope = run_until_settled(folder, osdi, kick)
     time, level = envelope["time"], envelope["envelope"]
     t90 = time_to_fraction(time, level, 0.9, final_window=0.05)
     print(f"t90_s = {t90:.6g}")
@@ -264,8 +299,13 @@ if __name__ == "__main__":
         if supply == corner_supply:
             frequencies[supply] = frequency
             continue
-        _, frequencies[supply], _ = run_until_settled(run / f"vdd_{supply:.2f}", envelope["envelope"][-1], PRESET_RUN_S)
+        _, frequencies[supply], _ = run_until_settled(run / f"vdd_{supply:.2f}", osdi, envelope["envelope"][-1],
+                                                      PRESET_RUN_S)
     shift = 1e6 * (frequencies[SUPPLY_RANGE[0]] - frequencies[SUPPLY_RANGE[1]]) / 32768
     print(f"freq_low_supply_ppm = {1e6 * (frequencies[SUPPLY_RANGE[0]] / 32768 - 1):.6g}")
     print(f"freq_high_supply_ppm = {1e6 * (frequencies[SUPPLY_RANGE[1]] / 32768 - 1):.6g}")
     print(f"supply_shift_ppm = {abs(shift):.6g}")
+
+
+if __name__ == "__main__":
+    main()

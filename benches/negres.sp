@@ -1,5 +1,6 @@
 * negres: impedance of xo32k between XIN and XOUT at 32.768 kHz, start-up bias
 .include fixture.sp
+.include register.sp
 
 * crystal shunt capacitance on the fixture's macro, whose pins also carry the pads
 .param c0_pf=1.5
@@ -11,7 +12,7 @@ iref2 VDD IREF2 {iref_na*1n}
 rref2 VDD IREF2 1g
 cref2 VDD IREF2 1p
 xen2 en_in 0 0 VDD_BENCH VDD_BENCH EN2 sky130_fd_sc_hd__inv_1
-xcore_only VDD 0 YIN YOUT IREF2 EN2 CLK2 xo32k
+xcore_only VDD 0 YIN YOUT IREF2 EN2 CLK2 DRIVE TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo32k
 cclk2 CLK2 0 20f
 iac_core YOUT YIN dc 0 ac 1
 

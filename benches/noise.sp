@@ -1,5 +1,6 @@
 * noise: .noise of xo32k across the crystal pins and the squarer's comparator, at start-up and steady bias
 .include fixture.sp
+.include register.sp
 
 * KLU breaks .noise
 .options sparse

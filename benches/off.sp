@@ -1,5 +1,6 @@
 * off: xo32k disabled, supply current of its own pin and the clock's level
 .include fixture.sp
+.include register.sp
 
 .param disable=1
 xq XIN XOUT crystal

@@ -1,5 +1,6 @@
 * powerup: xo32k from a supply ramp with every node discharged and a 1 mV kick on the crystal
 .include fixture.sp
+.include register.sp
 
 * The kick is the motional current of a 1 mV peak differential oscillation,
 * ngspice devices being silent in transient. EN rises with VDD.

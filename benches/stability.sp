@@ -1,5 +1,6 @@
 * stability: xo32k with the crystal replaced by its 1.5 pF, differential then common-mode kick
 .include fixture.sp
+.include register.sp
 
 c0 XIN XOUT 1.5p
 

@@ -1,5 +1,6 @@
 * startup_transistor: xo32k from its operating point with a 50 mV kick on the crystal until the envelope settles
 .include fixture.sp
+.include register.sp
 
 * The kick presets the crystal's motional current for kick_v peak differential.
 * EN is high and the tail filter starts at the operating point, as after enable.

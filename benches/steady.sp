@@ -1,5 +1,6 @@
 * steady: xo32k on the crystal for 100 cycles from 0.3 and from 0.7 V peak differential
 .include fixture.sp
+.include register.sp
 
 * The start presets the motional current and the tail filter, both found here at
 * the corner from the operating point and a short run.

@@ -6,6 +6,12 @@ snap internal
 foreach leaf {xo_core xo_load xo_reg xo_bias xo_squarer} {
     gds read $leaf.gds
 }
+
+# xo_load's height, which sets where everything above it stands
+load xo_load
+select top cell
+set loadH [expr {[lindex [box values] 3] / 200.0}]
+select clear
 load xo32k
 
 proc u {x} {return [expr {round($x * 200)}]}
@@ -54,16 +60,17 @@ proc place {cell x y} {
 
 # outline: channels either side of xo_core for the crystal pins, rings outside
 set W 218.0
-set H 486.0
 set ring 3.0
 set axis [expr {$W / 2}]
 set xCore 14.0
 set yLoad 6.0
-set yCore 116.0
-set yTopRow 393.0
+set yCore [expr {$yLoad + $loadH + 2.98}]
+set rise [expr {$yCore - 116.0}]
+set H [expr {486.0 + $rise}]
+set yTopRow [expr {393.0 + $rise}]
 set xGap 122.0
 set xReg 143.0
-set yBias 470.5
+set yBias [expr {470.5 + $rise}]
 set xSquarer 82.9
 
 set xXin 9.5
@@ -81,7 +88,7 @@ place xo_squarer $xSquarer $yTopRow
 # leaf ports in macro coordinates
 set coreTop [expr {$yCore + 262.2}]
 set yCorePins [expr {$yCore + 160.0}]
-set yLoadPins [expr {$yLoad + 106.02}]
+set yLoadPins [expr {$yLoad + $loadH - 0.9}]
 set xCoreNb [expr {$xCore + 80.0}]
 set xCoreCm [expr {$xCore + 115.0}]
 set xCoreVdd [expr {$xCore + 125.0}]
@@ -243,6 +250,40 @@ hwire m1 $yRegVdd [expr {$xReg + 62.0}] $xStackR 0.23
 via $xStackR $yRegVdd 1 5
 hwire m5 $yRegVdd $xStackR [expr {$W - $ring / 2}] 1.7
 
+# xo_load's bias and supply: nb and pb from the gap along the top-left corner and
+# down the left channel on second metal, VDD in from the left ring on fifth
+set xLoad [expr {$axis - 92.82}]
+set xLeftNb 6.6
+set xLeftPb 7.6
+set yLeftNb [expr {$yTopRow + 32.5}]
+set yLeftPb [expr {$yTopRow + 31.0}]
+hwire m1 $yLeftNb $xLeftNb $xNb 0.3
+via $xNb $yLeftNb 1 2
+via $xLeftNb $yLeftNb 1 2
+hwire m1 $yLeftPb $xLeftPb $xPb 0.3
+via $xPb $yLeftPb 1 2
+via $xLeftPb $yLeftPb 1 2
+set yLoadNb [expr {$yLoad + 98.0}]
+set yLoadPb [expr {$yLoad + 101.0}]
+set yLoadVdd [expr {$yLoad + 95.0}]
+vwire m2 $xLeftNb $yLoadNb $yLeftNb 0.5
+hwire m2 $yLoadNb $xLeftNb [expr {$xLoad + 0.3}] 0.3
+vwire m2 $xLeftPb $yLoadPb $yLeftPb 0.5
+hwire m2 $yLoadPb $xLeftPb [expr {$xLoad + 0.3}] 0.3
+via 4.5 $yLoadVdd 2 5
+hwire m5 $yLoadVdd [expr {$ring / 2}] 4.5 1.7
+hwire m2 $yLoadVdd 4.5 [expr {$xLoad + 0.3}] 0.3
+
+# TRIM straight down from xo_load's bottom edge to the macro's, under the VSS bus
+set trimX {7 76.77 6 80.87 5 84.97 4 89.07 3 93.17 2 97.27 1 101.37 0 105.47}
+foreach {bit x} $trimX {
+    vwire m2 [expr {$xLoad + $x}] 0.2 [expr {$yLoad + 0.1}] 0.4
+}
+
+# DRIVE from xo_reg's right edge to the macro's
+set yDrive [reg_y 30.32]
+rect m3 [expr {$xReg + 67.0}] [expr {$yDrive - 0.2}] $W [expr {$yDrive + 0.2}]
+
 # ports of the hard macro
 set ports [list \
     VDD m5 [expr {$W - 1.5}] [expr {$H / 2}] inout power \
@@ -251,7 +292,11 @@ set ports [list \
     XOUT m3 [expr {$W - 0.4}] $yCorePins inout signal \
     IREF m3 [expr {$W - 0.4}] [bias_y 3.2] inout signal \
     EN m3 [expr {$W - 0.4}] [bias_y 5.6] input signal \
-    CLK m3 $xClk [expr {$H - 0.4}] output signal]
+    CLK m3 $xClk [expr {$H - 0.4}] output signal \
+    DRIVE m3 [expr {$W - 0.4}] $yDrive input signal]
+foreach {bit x} $trimX {
+    lappend ports TRIM\[$bit\] m2 [expr {$xLoad + $x}] 0.4 input signal
+}
 # IREF and EN from xo_bias's right edge to the macro's
 rect m3 196.2 [bias_y 3.0] $W [bias_y 3.4]
 rect m3 196.2 [bias_y 5.4] $W [bias_y 5.8]

@@ -105,7 +105,18 @@ set track_c 43.0
 set track_r 30.9
 set x_vss -1.5
 set x_left -3.0
+
+# The top's VDD and tail_ref wires join the cell at x_right and run on over the
+# drive block, so their tracks on first and second metal carry nothing else
+# between x_right and x_edge.
 set x_right 62.5
+set x_edge 67.5
+set y_n [expr {$y_c2 - 2.26}]
+set y_p1 27.6
+set y_p2 [expr {$y_p1 - 2.31}]
+set y_p3 [expr {$y_p2 - 2.31}]
+set track_boost 37.4
+set track_drive_b 29.0
 
 # One lvt row: the detector and reference followers in common centroid
 # (m1 m8 m9 m2), then the comparator pair as two 1 um fingers each,
@@ -118,9 +129,23 @@ row sky130_fd_pr__nfet_01v8_lvt 2 32.58 $y_ab 0 {db1 m17a m18a m18b m17b db2}
 row sky130_fd_pr__pfet_01v8 0.5 30.94 $y_d 0 {m23}
 row sky130_fd_pr__pfet_01v8 8 32.87 $y_d 0 {m14 m21 m22}
 
-# sinks: hold and comparator tail above, reference below, gates facing
-row sky130_fd_pr__nfet_01v8 8 0 $y_c1 1 {m3 m4 m5 m6 m20 m19}
-row sky130_fd_pr__nfet_01v8 8 0 $y_c2 0 {m13 m12 m11 m10 m15 m16}
+# sinks: hold and comparator tails above, reference and the drive tail's
+# lower unit below, gates facing
+row sky130_fd_pr__nfet_01v8 8 0 $y_c1 1 {m3 m4 m5 m6 m20 m19 m25}
+row sky130_fd_pr__nfet_01v8 8 0 $y_c2 0 {m13 m12 m11 m10 m15 m16 m26}
+
+# Drive block right of the resistor: the tail switch and the inverter's nfet
+# under the sinks, then the pfet switches, the second boost diode and the second
+# boost output in one well. The switch's drain lies under m26's source and each
+# pfet switch's drain over its mirror leg's drain, so the links run straight.
+# The short devices share a ring side with a long one whose contacts theirs
+# would not line up with, so they draw no contacts on that side.
+row sky130_fd_pr__nfet_01v8 0.5 56.58 $y_n 1 {m24} {gbc 0 viagb 0}
+row sky130_fd_pr__nfet_01v8 0.5 62.87 $y_n 1 {m31} {gbc 0 viagb 0}
+row sky130_fd_pr__pfet_01v8 0.5 57.3 $y_p1 0 {m29} {gbc 0 viagb 0}
+row sky130_fd_pr__pfet_01v8 0.5 62.87 $y_p1 0 {m32 m30} {gbc 0 viagb 0}
+row sky130_fd_pr__pfet_01v8 8 57.3 $y_p2 1 {m27}
+row sky130_fd_pr__pfet_01v8 8 57.3 $y_p3 0 {m28}
 
 # hold clamp
 device m7 sky130_fd_pr__nfet_01v8 2.5 $y_d {w 0.42 l 1 botc 0 viagb 100}
@@ -145,8 +170,8 @@ device c1 sky130_fd_pr__cap_mim_m3_1 $x_mim $y_mim {w 22.3 l 22.3 nx 2}
 # rails
 hwire m1 $rail_ab $x_vss 53.16 0.23
 hwire m1 $rail_d 30.94 $x_right 0.23
-hwire m1 $rail_c1 $x_vss 56.58 0.23
-hwire m1 $rail_c2 $x_vss 56.58 0.23
+hwire m1 $rail_c1 $x_vss 66.01 0.23
+hwire m1 $rail_c2 $x_vss 66.01 0.23
 foreach rail [list $rail_ab $rail_c1 $rail_c2 [expr {$y_d - 0.84}]] { via via1 $x_vss $rail }
 rect m1 $x_vss [expr {$y_d - 0.955}] 1.5 [expr {$y_d - 0.725}]
 vwire m2 $x_vss 14.0 $y_mim 0.4
@@ -161,8 +186,8 @@ foreach name {da1 da2 db1 db2} { dummy $name [expr {$rail_ab - 0.115}] }
 # shared diffusion nets across the rings
 foreach {a b} {m1 m8 m8 m9 m9 m2 m17a m18a m18a m18b m18b m17b
                m23 m14 m21 m22 m3 m4 m4 m5 m5 m6 m6 m20 m20 m19
-               m13 m12 m12 m11 m11 m10 m10 m15 m15 m16} { bridge $a $b }
-foreach {a b} {m8 m9 m18a m18b m21 m22 m3 m19 m13 m16} { gatebar $a $b }
+               m13 m12 m12 m11 m11 m10 m10 m15 m15 m16 m19 m25} { bridge $a $b }
+foreach {a b} {m8 m9 m18a m18b m21 m22 m3 m25 m13 m16} { gatebar $a $b }
 
 # source ties to the rails
 foreach x [list [between m23 m14] [between m21 m22]] {
@@ -179,7 +204,7 @@ rect m1 [expr {[left m7] - 0.115}] [expr {$y_d - 0.84}] [expr {[left m7] + 0.115
 rect m1 [expr {[left m21] - 0.115}] $sy(m21) [expr {$cx(m21) - 3.8}] [expr {$gy(m21) + 0.115}]
 
 # nb: the facing gate bars of the sink rows, out to the left edge
-foreach name {m13 m12 m11 m10 m15 m16} {
+foreach name {m13 m12 m11 m10 m15 m16 m26} {
     rect m1 [expr {$cx($name) - 0.5}] $gy(m13) [expr {$cx($name) + 0.5}] $gy(m3)
 }
 hwire m1 $gy(m13) $x_left $cx(m13) 0.23
@@ -306,9 +331,79 @@ vwire m2 34.5 $gy(m14) $track_c
 via via2 34.5 $track_c
 hwire m3 $track_c $x_left 34.5
 
-# tail_ref: mirror output to the right edge
+# tail_ref: mirror outputs to the right edge
 via via1 [right m22] $sy(m22)
-hwire m2 $sy(m22) [right m22] $x_right 0.32
+hwire m2 $sy(m22) [right m22] $x_edge 0.32
+
+# drive tail: second unit's ends across the rows, foot down to the switch
+foreach {upper lower x} [list m25 m26 [right m25] m26 m24 [left m26]] {
+    via via1 $x $sy($upper)
+    via via1 $x $sy($lower)
+    vwire m2 $x $sy($lower) $sy($upper)
+}
+
+# rail ties of the drive block
+foreach {name side} {m24 right m31 left} {
+    set x [$side $name]
+    rect m1 [expr {$x - 0.115}] $sy($name) [expr {$x + 0.115}] $rail_c2
+}
+foreach {name side rail} [list m32 left [expr {$y_p1 - 1.155}] m27 right [expr {$y_p2 + 1.155}] \
+                               m28 left [expr {$y_p3 - 1.155}]] {
+    set x [$side $name]
+    rect m1 [expr {$x - 0.115}] $sy($name) [expr {$x + 0.115}] $rail
+}
+
+# VDD down to the drive block's well rails
+set x_vdd 61.5
+foreach y [list [expr {$y_p3 - 1.155}] [expr {$y_p1 - 1.155}] $rail_d] { via via1 $x_vdd $y }
+vwire m2 $x_vdd [expr {$y_p3 - 1.155}] $rail_d
+
+# second boost diode and output: gates facing, drains up to their switches
+rect m1 [expr {$cx(m27) - 0.5}] $gy(m28) [expr {$cx(m27) + 0.5}] $gy(m27)
+foreach {leg switch side} {m27 m29 left m28 m30 right} {
+    set x [$side $leg]
+    via via1 $x $sy($leg)
+    via via1 $x $sy($switch)
+    vwire m2 $x $sy($leg) $sy($switch)
+}
+
+# boost: diode switch and gates, up and across to the comparator's boost node
+set x_switch [right m29]
+via via1 $x_switch $sy(m29)
+via via1 $x_switch $gy(m27)
+vwire m2 $x_switch $gy(m27) $sy(m29)
+via via2 $x_switch [expr {$y_p2 + 0.7}]
+vwire m3 $x_switch [expr {$y_p2 + 0.7}] [expr {$track_boost + 0.15}] 0.3
+hwire m3 $track_boost $x_boost [expr {$x_switch + 0.15}] 0.3
+via via2 $x_boost $track_boost
+vwire m2 $x_boost $track_boost $sy(m21) 0.32
+
+# tail_ref: output switch up to the mirror's output wire
+set x [left m30]
+set y [expr {$gy(m30) + 0.06}]
+via via1 $x $sy(m30)
+vwire m2 $x $sy(m30) $y
+via via2 $x $y
+vwire m3 $x $y $sy(m22) 0.3
+via via2 $x $sy(m22)
+
+# drive_b: inverter drains and the pfet switches' gates
+hwire m1 $track_drive_b $cx(m29) $cx(m30) 0.23
+foreach name {m29 m30} { vwire m1 $cx($name) $gy($name) $track_drive_b 0.23 }
+set x [right m32]
+foreach y [list $sy(m32) $track_drive_b $sy(m31)] { via via1 $x $y }
+vwire m2 $x $sy(m32) $sy(m31)
+
+# DRIVE: tail switch and inverter gates, out to the right edge
+set x_drive 62.45
+hwire m1 $gy(m24) $cx(m24) 66.5 0.23
+foreach y [list $gy(m31) $gy(m32)] { via via1 $x_drive $y }
+vwire m2 $x_drive $gy(m32) $gy(m31)
+hwire m1 $gy(m32) $x_drive $cx(m32) 0.23
+via via1 66.5 $gy(m24)
+hwire m2 $gy(m24) 66.5 67.0 0.32
+via via2 67.0 $gy(m24)
+hwire m3 $gy(m24) 67.0 $x_edge 0.4
 
 # ports
 set ports [list \
@@ -320,7 +415,8 @@ set ports [list \
     tail_ref m2 [expr {$x_right - 0.2}] $sy(m22) \
     nb m1 [expr {$x_left + 0.2}] $gy(m13) \
     pb m3 [expr {$x_left + 0.2}] $track_c \
-    en_b m3 [expr {$x_left + 0.2}] $track_b]
+    en_b m3 [expr {$x_left + 0.2}] $track_b \
+    DRIVE m3 [expr {$x_edge - 0.2}] $gy(m24)]
 set index 1
 foreach {name layer x y} $ports {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]

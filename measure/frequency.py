@@ -93,3 +93,23 @@ def same_cycle_count(time, signal, clock, threshold, start, stop):
     if abs(cycles - edges) > 1:
         raise MeasureError(f"{edges} clock edges against {cycles} signal cycles")
     return edges
+
+
+def edges_per_cycle(time, signal, clock, threshold, start, stop):
+    """Rising clock edges in every whole cycle of the signal inside the window.
+
+    A cycle runs from one rising zero crossing of the signal to the next. A stopped
+    signal leaves fewer than two crossings, which is an error, not a count.
+    """
+    time, signal, clock = checked(time, signal, clock)
+    bounds = within(crossings(time, signal, 0), start, stop)
+    if bounds.size < 2:
+        raise MeasureError(f"{bounds.size} rising crossings of the signal in the window, so no whole cycle")
+
+    # a clock that never rises has no edge in any cycle
+    high = clock >= threshold
+    if not np.any(~high[:-1] & high[1:]):
+        edges = np.empty(0)
+    else:
+        edges = crossings(time, clock, threshold)
+    return np.diff(np.searchsorted(edges, bounds))

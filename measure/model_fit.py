@@ -259,8 +259,18 @@ def boost_static(amplitude, params, ut):
     return params["ibase"] + params["iboost"] / (1 + np.exp((rise - params["h0"]) / (params["nc"] * ut)))
 
 
-def fit_boost(amplitude, current, ut):
-    """Fit the detector and comparator to tail reference currents at a set of amplitudes."""
+BOOST = ["ibase", "iboost", "h0", "nc", "nf"]
+
+
+def fit_boost(amplitude, current, ut, held=None):
+    """Fit the detector and comparator to tail reference currents at a set of amplitudes.
+
+    Parameters named in `held` keep the values given there, for a second mode of the
+    regulator that shares the base and the detector with the first.
+    """
+    held = dict(held or {})
+    if set(held) - set(BOOST):
+        raise MeasureError(f"boost: {', '.join(sorted(set(held) - set(BOOST)))} can't be held")
     amplitude = np.asarray(amplitude, float)
     current = np.asarray(current, float)
     if amplitude.size != current.size or amplitude.size < 6:
@@ -274,14 +284,21 @@ def fit_boost(amplitude, current, ut):
     if span < 0.1 * current.max():
         raise MeasureError("boost: the tail reference hardly moves with the amplitude")
 
+    # currents in nA, so that every free parameter is of order one
+    scale = {"ibase": 1e-9, "iboost": 1e-9, "h0": 1.0, "nc": 1.0, "nf": 1.0}
+    start = {"ibase": current.min() * 1e9 * 0.9, "iboost": span * 1e9 * 1.1, "h0": 0.05, "nc": 1.5, "nf": 1.5}
+    lower = {"ibase": 0, "iboost": 0, "h0": -0.5, "nc": 0.3, "nf": 0.5}
+    upper = {"ibase": 100, "iboost": 100, "h0": 1.0, "nc": 10, "nf": 5}
+    free = [name for name in BOOST if name not in held]
+
     def unpack(x):
-        return {"ibase": x[0] * 1e-9, "iboost": x[1] * 1e-9, "h0": x[2], "nc": x[3], "nf": x[4]}
+        return {**held, **{name: value * scale[name] for name, value in zip(free, x)}}
 
     def residual(x):
         return (boost_static(amplitude, unpack(x), ut) - current) / current.max()
 
-    start = [current.min() * 1e9 * 0.9, span * 1e9 * 1.1, 0.05, 1.5, 1.5]
-    result = least_squares(residual, start, bounds=([0, 0, -0.5, 0.3, 0.5], [100, 100, 1.0, 10, 5]))
+    result = least_squares(residual, [start[name] for name in free],
+                           bounds=([lower[name] for name in free], [upper[name] for name in free]))
     if not result.success:
         raise MeasureError(f"boost: the fit did not converge ({result.message})")
     params = unpack(result.x)

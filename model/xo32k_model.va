@@ -1,17 +1,21 @@
 // xo32k as seen from XIN and XOUT: the split-tail pair with its own gate, source and
 // common-mode nodes, the amplitude regulator and the tail filter. Every parameter is
-// fitted by benches/model.py to block simulations at the bench's corner.
+// fitted by benches/model.py to block simulations at the bench's corner, at the nominal
+// code of TRIM. The trim bank enters as its change on each pin against that code.
 `include "disciplines.vams"
 `include "constants.vams"
 
-module xo32k_model(XIN, XOUT, EN);
-    inout XIN, XOUT;
-    input EN;
-    electrical XIN, XOUT, EN;
+// TAIL is the tail filter's state, 1 V for each nA of a tail half. It is a terminal
+// so that a bench can preset it with .ic, as the steady bench presets Cf, because
+// ngspice takes no initial condition on an inner node of a compiled model.
+module xo32k_model(XIN, XOUT, EN, DRIVE, TAIL);
+    inout XIN, XOUT, TAIL;
+    input EN, DRIVE;
+    electrical XIN, XOUT, EN, DRIVE, TAIL;
     electrical g1, g2, s1, s2, cm;
     electrical b1a, b1b, b2a, b2b;      // inner nodes of the gate-bias lines
     electrical a1a, a1b, a2a, a2b;      // inner nodes of the averaging lines
-    electrical hold, tail;
+    electrical hold;
 
     // pair
     parameter real is_spec = 1e-7 from (0:inf);
@@ -39,6 +43,12 @@ module xo32k_model(XIN, XOUT, EN);
     parameter real cx = 0 from [0:inf);
     parameter real gx = 0 from [0:inf);
 
+    // trim bank against the nominal code, on each pin
+    parameter real cbank_xin = 0;
+    parameter real cbank_xout = 0;
+    parameter real gbank_xin = 0;
+    parameter real gbank_xout = 0;
+
     // common mode: averaging lines, bypass and the loads' loop
     parameter real ravg = 40e6 from (0:inf);
     parameter real cravg = 1e-12 from [0:inf);
@@ -61,7 +71,12 @@ module xo32k_model(XIN, XOUT, EN);
     parameter real hold_rate = 1e3 from (0:inf);
     parameter real ven = 0.9;
 
-    real ut, id1, id2, vc, iload, ihalf, boost, iref, en, d1, d2;
+    // boost comparator with DRIVE high
+    parameter real iboost_drive = 20e-9 from [0:inf);
+    parameter real h0_drive = 0.1;
+    parameter real nc_drive = 1.3 from (0:inf);
+
+    real ut, id1, id2, vc, iload, ihalf, boost, iref, en, drive, d1, d2;
 
     analog function real ekv;
         input v, ut;
@@ -121,7 +136,7 @@ module xo32k_model(XIN, XOUT, EN);
         I(g2, XOUT) <+ cgd*ddt(V(g2, XOUT));
 
         // split tail and source coupling
-        ihalf = V(tail)*1e-9;
+        ihalf = V(TAIL)*1e-9;
         I(s1) <+ ihalf;
         I(s2) <+ ihalf;
         I(s1) <+ csb*ddt(V(s1)) + gsb*(V(s1) - vs0);
@@ -136,6 +151,12 @@ module xo32k_model(XIN, XOUT, EN);
         I(XIN) <+ cd*ddt(V(XIN)) + gd*(V(XIN) - vcm0);
         I(XOUT) <+ cd*ddt(V(XOUT)) + gd*(V(XOUT) - vcm0);
         I(XIN, XOUT) <+ cx*ddt(V(XIN, XOUT)) + gx*V(XIN, XOUT);
+
+        // trim bank. Its loss acts on the pins' difference alone, because the plates pass
+        // no DC, and a change of loss below zero as a conductance to a fixed level would
+        // leave the disabled pins without an operating point.
+        I(XIN) <+ cbank_xin*ddt(V(XIN)) + gbank_xin*V(XIN, XOUT)/2;
+        I(XOUT) <+ cbank_xout*ddt(V(XOUT)) + gbank_xout*V(XOUT, XIN)/2;
 
         // averaging lines with their bypass
         I(XIN, a1a) <+ V(XIN, a1a)*3/ravg;
@@ -164,10 +185,12 @@ module xo32k_model(XIN, XOUT, EN);
         d2 = (V(XOUT) - vc - V(hold))/(nf*ut);
         I(hold) <+ 1e-9*(ddt(V(hold)) - hold_rate*((limexp(d1) + limexp(d2))/2 - 1));
 
-        // boost comparator and tail filter
+        // boost comparator, its own in each mode of DRIVE, and the tail filter
         en = 1/(1 + limexp((ven - V(EN))/0.02));
-        boost = iboost/(1 + limexp((V(hold) - h0)/(nc*ut)));
+        drive = 1/(1 + limexp((ven - V(DRIVE))/0.02));
+        boost = (1 - drive)*iboost/(1 + limexp((V(hold) - h0)/(nc*ut)))
+            + drive*iboost_drive/(1 + limexp((V(hold) - h0_drive)/(nc_drive*ut)));
         iref = en*(ibase + boost);
-        I(tail) <+ 1e-9*(tau_tail*ddt(V(tail)) + V(tail) - mirror*iref*1e9);
+        I(TAIL) <+ 1e-9*(tau_tail*ddt(V(TAIL)) + V(TAIL) - mirror*iref*1e9);
     end
 endmodule

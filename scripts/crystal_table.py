@@ -17,16 +17,20 @@ CSV = BUILD / "c0_sweep.csv"
 CORNERS = ["tt", "ss_0C", "ff_70C"]
 SWEEP = ["0.5", "0.75", "1.0", "1.25", "1.5", "1.75", "2.0", "2.25", "2.5", "2.75", "3.0"]
 TABLE = ["1.0", "1.5", "2.0"]
+MODES = [0, 1]
 CORES = sys.argv[1] if len(sys.argv) > 1 else "1"
 
 
 def main():
     record = runs.revision()
     command, stdout = runs.simulate(SCRIPT, runs.CONFIG, ["negres"], CORNERS, BUILD / "run",
-                                    ["--at", "c0_pf=" + ",".join(SWEEP)], CORES)
-    values = runs.swept(SCRIPT, BUILD / "run", "negres", CORNERS, "c0_pf", SWEEP)
-    rneg = {key: runs.figure(SCRIPT, values, key, "rneg_with_crystal_kohm") for key in values}
-    drift = max(runs.figure(SCRIPT, values, key, "op_drift_mv") for key in values)
+                                    ["--at", "c0_pf=" + ",".join(SWEEP), "--at", "drive=0,1"], CORES)
+    rneg, esr, drift = {}, {}, 0.0
+    for mode in MODES:
+        values = runs.swept(SCRIPT, BUILD / "run", "negres", CORNERS, "c0_pf", SWEEP, f"_drive_{mode}.0")
+        drift = max([drift] + [runs.figure(SCRIPT, values, key, "op_drift_mv") for key in values])
+        for (corner, value) in values:
+            rneg[mode, corner, value] = runs.figure(SCRIPT, values, (corner, value), "rneg_with_crystal_kohm")
     try:
         esr = {key: largest_esr_kohm(value) for key, value in rneg.items()}
     except MeasureError as error:
@@ -34,10 +38,12 @@ def main():
 
     with CSV.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "c0_pf", "rneg_with_crystal_kohm", "largest_esr_kohm"])
-        for corner in CORNERS:
-            for value in SWEEP:
-                writer.writerow([corner, value, f"{rneg[corner, value]:.6g}", f"{esr[corner, value]:.6g}"])
+        writer.writerow(["drive", "corner", "c0_pf", "rneg_with_crystal_kohm", "largest_esr_kohm"])
+        for mode in MODES:
+            for corner in CORNERS:
+                for value in SWEEP:
+                    key = mode, corner, value
+                    writer.writerow([mode, corner, value, f"{rneg[key]:.6g}", f"{esr[key]:.6g}"])
 
     drawn = runs.drawn_blocks()
     lines = [
@@ -52,23 +58,30 @@ def main():
         "the crystal's ESR meets, and a start-up margin of five allows an ESR of at most a fifth of it. The bench "
         "crystal has C0 = 1.5 pF and an ESR of 70 kohm.",
         "",
-        "| C0 (pF) | " + " | ".join(f"{corner} -R (kohm) | {corner} ESR max (kohm)" for corner in CORNERS)
-        + " | ESR max, every corner (kohm) |",
-        "|---|" + "---|---|" * len(CORNERS) + "---|",
     ]
-    for value in TABLE:
-        cells = [f"{rneg[corner, value]:.0f} | {esr[corner, value]:.0f}" for corner in CORNERS]
-        worst = smallest(esr[corner, value] for corner in CORNERS)
-        lines.append(f"| {value} | " + " | ".join(cells) + f" | {worst:.0f} |")
+    for mode in MODES:
+        lines += [
+            f"DRIVE {'high' if mode else 'low'}, TRIM at its nominal code 155:",
+            "",
+            "| C0 (pF) | " + " | ".join(f"{corner} -R (kohm) | {corner} ESR max (kohm)" for corner in CORNERS)
+            + " | ESR max, every corner (kohm) |",
+            "|---|" + "---|---|" * len(CORNERS) + "---|",
+        ]
+        for value in TABLE:
+            cells = [f"{rneg[mode, corner, value]:.0f} | {esr[mode, corner, value]:.0f}" for corner in CORNERS]
+            worst = smallest(esr[mode, corner, value] for corner in CORNERS)
+            lines.append(f"| {value} | " + " | ".join(cells) + f" | {worst:.0f} |")
+        lines.append("")
     lines += [
-        "",
         "Negative resistance with the crystal's C0 and the pads (kohm), over the sweep:",
         "",
-        "| C0 (pF) | " + " | ".join(CORNERS) + " |",
-        "|---|" + "---|" * len(CORNERS),
+        "| C0 (pF) | " + " | ".join(f"{corner}, DRIVE {'high' if mode else 'low'}" for mode in MODES
+                                     for corner in CORNERS) + " |",
+        "|---|" + "---|" * (len(CORNERS) * len(MODES)),
     ]
     for value in SWEEP:
-        lines.append(f"| {value} | " + " | ".join(f"{rneg[corner, value]:.0f}" for corner in CORNERS) + " |")
+        lines.append(f"| {value} | " + " | ".join(f"{rneg[mode, corner, value]:.0f}" for mode in MODES
+                                                  for corner in CORNERS) + " |")
     lines += [
         "",
         f"The operating point held in a 200 us transient at every run, within {drift:.2g} mV on XIN.",

@@ -96,17 +96,19 @@ def supply_plot():
 
 
 def negative_resistance_plot():
-    rows = read_table(BUILD / "crystal_table" / "c0_sweep.csv", ["corner", "c0_pf", "rneg_with_crystal_kohm"],
+    rows = read_table(BUILD / "crystal_table" / "c0_sweep.csv", ["drive", "corner", "c0_pf", "rneg_with_crystal_kohm"],
                       "crystal-table")
     plot, axes = figure()
-    for corner, points in by_corner(rows, "c0_pf", "rneg_with_crystal_kohm").items():
-        axes.plot(*zip(*points), "-", marker=MARKERS[corner], color=COLOURS[corner], label=corner)
+    for mode, style, name in ((0, "-", "DRIVE low"), (1, "--", "DRIVE high")):
+        chosen = [row for row in rows if row["drive"] == mode]
+        for corner, points in by_corner(chosen, "c0_pf", "rneg_with_crystal_kohm").items():
+            axes.plot(*zip(*points), style, marker=MARKERS[corner], color=COLOURS[corner], label=f"{corner}, {name}")
     axes.axhline(350, color="black", linestyle=":", label="specification, 350 kohm")
     axes.set_xlabel("crystal shunt capacitance C0 (pF)")
     axes.set_ylabel("negative resistance with C0 (kohm)")
     axes.set_title(f"Negative resistance at start-up bias ({SOURCE})", fontsize=9)
     axes.set_ylim(bottom=0)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
     save(plot, "negres_c0.png")
 
 

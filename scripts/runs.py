@@ -93,12 +93,15 @@ def figures(folder):
     return found
 
 
-def swept(script, out, bench, corners, parameter, values):
-    """Figures of every run of a sweep, keyed by corner and value, from signoff's run folders."""
+def swept(script, out, bench, corners, parameter, values, suffix=""):
+    """Figures of every run of a sweep, keyed by corner and value, from signoff's run folders.
+
+    suffix names the settings of a second --at that every folder carries, such as _drive_1.0.
+    """
     found = {}
     for corner in corners:
         for value in values:
-            folder = Path(out) / "spec" / bench / f"{corner}_{parameter}_{value}"
+            folder = Path(out) / "spec" / bench / f"{corner}_{parameter}_{value}{suffix}"
             try:
                 found[corner, value] = figures(folder)
             except FileNotFoundError:

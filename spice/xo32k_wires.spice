@@ -5,10 +5,13 @@
 * squarer and the regulator, so they carry the most wire.
 cw_xin XIN VSS 60f
 cw_xout XOUT VSS 60f
-cw_iref IREF VSS 30f
-cw_pb pb VSS 20f
+* nb (the IREF net) and pb also run round the top-left corner and down the
+* left channel to xo_load's bank drivers and clamps
+cw_iref IREF VSS 55f
+cw_pb pb VSS 45f
 cw_tail_ref tail_ref VSS 10f
 cw_cm cm VSS 10f
 cw_en_b en_b VSS 20f
 cw_en EN VSS 5f
 cw_clk CLK VSS 10f
+cw_drive DRIVE VSS 5f

@@ -166,3 +166,47 @@ def test_same_cycle_count_accepts_a_locked_clock_and_rejects_a_missing_edge():
     skipping[(time > 5 * period) & (time < 8 * period)] = 0.0
     with pytest.raises(MeasureError, match="clock edges against"):
         same_cycle_count(time, signal, skipping, 0.9, 2 * period, 18 * period)
+
+
+def test_edges_per_cycle_counts_one_edge_a_cycle_and_sees_extra_and_missing_ones():
+    from measure.frequency import edges_per_cycle
+    time, signal, _ = warped_sines(32768, 32768, 1, cycles=20)
+    period = 1 / 32768
+    clock = np.where(signal > 0.01, 1.8, 0.0)
+
+    counts = edges_per_cycle(time, signal, clock, 0.9, 2 * period, 18 * period)
+    assert counts.min() == 1 and counts.max() == 1
+    assert counts.size in (14, 15, 16)
+
+    # a runt pulse inside cycle 6, then a cycle with the clock held low
+    glitch = clock.copy()
+    glitch[(time > 6.6 * period) & (time < 6.62 * period)] = 1.8
+    glitch[(time > 6.62 * period) & (time < 6.64 * period)] = 0.0
+    glitch[(time > 10.0 * period) & (time < 12.0 * period)] = 0.0
+    counts = edges_per_cycle(time, signal, glitch, 0.9, 2 * period, 18 * period)
+    assert counts.max() == 2
+    assert counts.min() == 0
+
+    # a clock stuck low reads zero edges, never an error or one
+    assert edges_per_cycle(time, signal, np.zeros_like(clock), 0.9, 2 * period, 18 * period).max() == 0
+
+
+def test_edges_per_cycle_fails_on_a_stopped_signal_and_on_garbled_input():
+    from measure.frequency import edges_per_cycle
+    time, signal, _ = warped_sines(32768, 32768, 1, cycles=20)
+    clock = np.where(signal > 0.01, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        edges_per_cycle(time, np.full_like(signal, 0.2), clock, 0.9, 0, time[-1])
+    garbled = signal.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError):
+        edges_per_cycle(time, garbled, clock, 0.9, 0, time[-1])
+    with pytest.raises(MeasureError):
+        edges_per_cycle(time, signal, clock[:-1], 0.9, 0, time[-1])
+
+
+def test_edges_per_cycle_counts_none_for_a_clock_that_only_falls():
+    from measure.frequency import edges_per_cycle
+    time, signal, _ = warped_sines(32768, 32768, 1, cycles=20)
+    falling = np.where(time < 3 / 32768, 1.8, 0.0)
+    assert edges_per_cycle(time, signal, falling, 0.9, 4 / 32768, time[-1]).max() == 0

@@ -46,6 +46,20 @@ T {sink unit} 1870 170 0 0 0.2 0.2 {}
 T {boost mirror diode} 1600 -360 0 0 0.2 0.2 {}
 T {up to 10 nA more into
 the tail reference} 1930 -360 0 0 0.2 0.2 {}
+T {second 10 nA tail for DRIVE,
+matched to M19 and M20} 2270 20 0 0 0.2 0.2 {}
+T {sink unit} 2270 150 0 0 0.2 0.2 {}
+T {switch at the foot, short beside the
+16 um stack; off, the stack floats
+and carries no current} 2270 250 0 0 0.2 0.2 {}
+T {second boost diode,
+matched to M21} 2100 -390 0 0 0.2 0.2 {}
+T {second boost output,
+matched to M22} 2480 -390 0 0 0.2 0.2 {}
+T {drain switches, so both legs keep the
+Vgs of M21 and M22 whatever they drop} 2250 -100 0 0 0.2 0.2 {}
+T {complement of DRIVE for the
+pfet switches, static, so as M23} 2730 -270 0 0 0.2 0.2 {}
 N 0 -320 280 -320 {}
 N 320 -350 320 -440 {}
 N 320 -290 320 -200 {}
@@ -156,6 +170,36 @@ N 680 560 880 560 {}
 N 880 560 1260 560 {}
 N 1260 560 1460 560 {}
 N 1460 560 1780 560 {}
+N 1880 0 2180 0 {}
+N 2180 0 2180 50 {}
+N 2180 110 2180 130 {}
+N 2180 130 2180 150 {}
+N 2180 210 2180 230 {}
+N 2180 230 2180 250 {}
+N 2180 310 2180 560 {}
+N 1780 560 2180 560 {}
+N 2140 80 2140 180 {}
+N 2140 80 2120 80 {}
+N 2140 280 2120 280 {}
+N 1920 -440 2240 -440 {}
+N 2240 -440 2460 -440 {}
+N 2460 -440 2640 -440 {}
+N 2240 -310 2240 -440 {}
+N 2460 -310 2460 -440 {}
+N 2640 -310 2640 -440 {}
+N 2280 -280 2350 -280 {}
+N 2350 -280 2420 -280 {}
+N 2240 -250 2240 -235 {}
+N 2240 -235 2240 -220 {}
+N 2460 -250 2460 -235 {}
+N 2460 -235 2460 -220 {}
+N 2240 -160 2240 -130 {}
+N 2460 -160 2460 -130 {}
+N 2640 -250 2640 -230 {}
+N 2640 -230 2640 -210 {}
+N 2600 -280 2600 -230 {}
+N 2600 -230 2600 -180 {}
+N 2560 -230 2600 -230 {}
 C {devices/iopin.sym} 0 -440 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 560 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -100 0 1 {name=p3 lab=XIN}
@@ -165,6 +209,7 @@ C {devices/iopin.sym} 2060 -230 0 0 {name=p6 lab=tail_ref}
 C {devices/iopin.sym} 0 220 0 1 {name=p7 lab=nb}
 C {devices/iopin.sym} 1340 -320 0 1 {name=p8 lab=pb}
 C {devices/iopin.sym} 0 -320 0 1 {name=p9 lab=en_b}
+C {devices/iopin.sym} 2560 -230 0 1 {name=p10 lab=DRIVE}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 -100 0 0 {name=M1
 W=1
 L=4
@@ -516,6 +561,141 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet3_01v8.sym} 2160 80 0 0 {name=M25
+W=1
+L=8
+body=VSS
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 2160 180 0 0 {name=M26
+W=1
+L=8
+body=VSS
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 2160 280 0 0 {name=M24
+W=1
+L=0.5
+body=VSS
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2260 -280 0 1 {name=M27
+W=1
+L=8
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2440 -280 0 0 {name=M28
+W=1
+L=8
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2220 -190 0 0 {name=M29
+W=1
+L=0.5
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2440 -190 0 0 {name=M30
+W=1
+L=0.5
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 2620 -180 0 0 {name=M31
+W=1
+L=0.5
+body=VSS
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2620 -280 0 0 {name=M32
+W=1
+L=0.5
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/lab_wire.sym} 700 -200 0 0 {name=l1 sig_type=std_logic lab=det_vdd}
 C {devices/lab_wire.sym} 780 -20 0 0 {name=l2 sig_type=std_logic lab=hold}
 C {devices/lab_wire.sym} 520 110 0 0 {name=l3 sig_type=std_logic lab=d1}
@@ -537,3 +717,16 @@ C {devices/lab_wire.sym} 1830 0 0 0 {name=l18 sig_type=std_logic lab=ct}
 C {devices/lab_wire.sym} 1780 130 0 0 {name=l19 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1720 80 0 0 {name=l20 sig_type=std_logic lab=nb}
 C {devices/lab_wire.sym} 1700 -140 0 0 {name=l21 sig_type=std_logic lab=boost}
+C {devices/lab_wire.sym} 2180 130 0 0 {name=l22 sig_type=std_logic lab=c2}
+C {devices/lab_wire.sym} 2180 230 0 0 {name=l23 sig_type=std_logic lab=c3}
+C {devices/lab_pin.sym} 2120 80 0 0 {name=l24 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2120 280 0 0 {name=l25 sig_type=std_logic lab=DRIVE}
+C {devices/lab_pin.sym} 2350 -280 0 0 {name=l26 sig_type=std_logic lab=boost}
+C {devices/lab_wire.sym} 2240 -235 0 0 {name=l27 sig_type=std_logic lab=diode2}
+C {devices/lab_wire.sym} 2460 -235 0 0 {name=l28 sig_type=std_logic lab=out2}
+C {devices/lab_pin.sym} 2240 -130 0 0 {name=l29 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 2460 -130 0 1 {name=l30 sig_type=std_logic lab=tail_ref}
+C {devices/lab_pin.sym} 2200 -190 0 0 {name=l31 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 2420 -190 0 0 {name=l32 sig_type=std_logic lab=drive_b}
+C {devices/lab_wire.sym} 2640 -230 0 1 {name=l33 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 2640 -150 0 1 {name=l34 sig_type=std_logic lab=VSS}

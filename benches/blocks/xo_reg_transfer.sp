@@ -4,12 +4,15 @@
 * own (1.09, 0.87 and 1.32 V at 1.8, 1.62 and 1.98 V), and it also drives cm.
 .param common={1.25*vdd - 1.16}
 .param freq=32768 cycles=8 step=0.05 steps=19
+.param drive=0
+.csparam drive={drive}
 .csparam freq={freq}
 .csparam cycles={cycles}
 .csparam steps={steps}
 .csparam step={step}
 
 vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
 vcommon cm 0 {common}
 
 * Differential sine whose amplitude climbs by one step after each hold of
@@ -34,13 +37,17 @@ xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 xen_p en_b vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xen_n en_b vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
+* DRIVE from an hd inverter whose input is the complement of drive
+vdrive drive_in 0 {(1 - drive)*vdd}
+xdrive drive_in 0 0 vdd_bench vdd_bench drive sky130_fd_sc_hd__inv_1
+
 * tail reference: the core's 4/8 mirror diode with its 10 nA base, the boost
 * measured in the 0 V source between them
 ibase vdd tail 10n
 vboost tail_ref tail 0
 xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
-xdut vdd 0 xin xout cm tail_ref nb pb en_b xo_reg
+xdut vdd 0 xin xout cm tail_ref nb pb en_b drive xo_reg
 
 .control
 save i(vboost) v(xin) v(xout)
@@ -118,6 +125,37 @@ if valid = 1
     let k = above
     let boost_0p7_na = boost[k-1] + (0.7 - amplitude[k-1])*(boost[k] - boost[k-1])/(amplitude[k] - amplitude[k-1])
     print boost_0p7_na
+  end
+end
+
+* The other mode for the ratio: its first hold alone, at zero amplitude, on
+* the same measure. Vectors stay with their plot, so what the second run
+* needs is carried in variables. The ratio is drive mode over normal mode.
+let other = 1 - drive
+let first_end = hold_time
+let first_start = hold_time - 2*period
+let boost_this = boost[0]
+set other = "$&other"
+set first_end = "$&first_end"
+set first_start = "$&first_start"
+set boost_this = "$&boost_this"
+set valid_this = "$&valid"
+alterparam drive = $other
+reset
+tran 150n $first_end 0 150n
+let current = -1
+meas tran current avg i(vboost) from=$first_start to=$first_end
+let boost_other = 1e9*current
+let boost_this = $boost_this
+echo other mode boost $&boost_other nA
+if $valid_this = 1
+  if boost_other > 0
+    if $other = 1
+      let drive_boost_ratio = boost_other/boost_this
+    else
+      let drive_boost_ratio = boost_this/boost_other
+    end
+    print drive_boost_ratio
   end
 end
 .endc

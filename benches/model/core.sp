@@ -1,12 +1,13 @@
 * model blocks: xo32k with the core's nodes held at their operating point
 .include corner.spice
+.include inputs.sp
 .include op_values.spice
 
 vdd VDD 0 {supply}
 iref VDD IREF {iref_na*1n}
 rref VDD IREF 1g
 ven EN 0 {supply}
-xdut VDD 0 XIN XOUT IREF EN CLK xo32k
+xdut VDD 0 XIN XOUT IREF EN CLK DRIVE TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo32k
 cclk CLK 0 20f
 
 * 1 nA step into the tail reference for the tail filter

@@ -1,17 +1,19 @@
 * model: impedance of the Verilog-A macro between XIN and XOUT at start-up bias
 .include model_card.spice
 
+.param drive=0
 ven EN 0 {supply}
+vdrive DRIVE 0 {drive*supply}
 
 * with the crystal's shunt capacitance and the pads, as the motional arm meets it
-nwith XIN XOUT EN xo32k_fit
+nwith XIN XOUT EN DRIVE tail_with xo32k_fit
 cpad_xin XIN 0 1p
 cpad_xout XOUT 0 1p
 c0 XIN XOUT 1.5p
 iac_crystal XOUT XIN dc 0 ac 1
 
 * alone
-nalone YIN YOUT EN xo32k_fit
+nalone YIN YOUT EN DRIVE tail_alone xo32k_fit
 iac_core YOUT YIN dc 0 ac 1
 
 .control

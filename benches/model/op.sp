@@ -1,11 +1,12 @@
 * model blocks: operating point of xo32k at start-up bias, no crystal
 .include corner.spice
+.include inputs.sp
 
 vdd VDD 0 {supply}
 iref VDD IREF {iref_na*1n}
 rref VDD IREF 1g
 ven EN 0 {supply}
-xdut VDD 0 XIN XOUT IREF EN CLK xo32k
+xdut VDD 0 XIN XOUT IREF EN CLK DRIVE TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo32k
 cclk CLK 0 20f
 
 .control

@@ -1,5 +1,6 @@
 * model blocks: xo_bias and xo_reg with a differential sine on the pins
 .include corner.spice
+.include inputs.sp
 .include op_values.spice
 
 vdd VDD 0 {supply}
@@ -7,7 +8,7 @@ iref VDD IREF {iref_na*1n}
 rref VDD IREF 1g
 ven EN 0 {supply}
 xbias VDD 0 IREF EN en_b pb tail_ref xo_bias
-xreg VDD 0 XIN XOUT cm tail_ref IREF pb en_b xo_reg
+xreg VDD 0 XIN XOUT cm tail_ref IREF pb en_b DRIVE xo_reg
 
 * the tail reference and the common mode held at the operating point of the macro
 vtail_ref tail_ref 0 {vtail_ref}
@@ -26,5 +27,11 @@ set wr_vecnames
 save i(vtail_ref) v(amplitude)
 tran 0.6104u 12m 0 0.6104u
 wrdata boost.txt i(vtail_ref) v(amplitude)
+
+* the same with DRIVE high
+alterparam drive=1
+reset
+tran 0.6104u 12m 0 0.6104u
+wrdata boost_drive.txt i(vtail_ref) v(amplitude)
 .endc
 .end

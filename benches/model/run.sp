@@ -1,9 +1,10 @@
 * model: the Verilog-A macro on the bench crystal from enable, with a kick on the motional arm
 .include model_card.spice
-.param ipre=1.544n
+.param ipre=1.544n drive=0
 
 ven EN 0 pwl(0 0 10u 0 11u {supply})
-nxo XIN XOUT EN xo32k_fit
+vdrive DRIVE 0 {drive*supply}
+nxo XIN XOUT EN DRIVE tail xo32k_fit
 cpad_xin XIN 0 1p
 cpad_xout XOUT 0 1p
 
@@ -32,6 +33,7 @@ rref_b REFB 0 1T
 pre_osdi xo32k_model.osdi
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save i(vmotional) v(n1) v(mr) v(XIN) v(XOUT) v(REFA) v(REFB)
 tran 30.52u 0.8 0 305.2n
 

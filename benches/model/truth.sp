@@ -1,5 +1,6 @@
 * model: impedance of xo32k between XIN and XOUT at start-up bias, as the negres bench
 .include corner.spice
+.include inputs.sp
 
 vdd VDD 0 {supply}
 ven EN 0 {supply}
@@ -8,7 +9,7 @@ ven EN 0 {supply}
 iref VDD IREF {iref_na*1n}
 rref VDD IREF 1g
 cref VDD IREF 1p
-xdut VDD 0 XIN XOUT IREF EN CLK xo32k
+xdut VDD 0 XIN XOUT IREF EN CLK DRIVE TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo32k
 cclk CLK 0 20f
 cpad_xin XIN 0 1p
 cpad_xout XOUT 0 1p
@@ -19,7 +20,7 @@ iac_crystal XOUT XIN dc 0 ac 1
 iref2 VDD IREF2 {iref_na*1n}
 rref2 VDD IREF2 1g
 cref2 VDD IREF2 1p
-xcore_only VDD 0 YIN YOUT IREF2 EN CLK2 xo32k
+xcore_only VDD 0 YIN YOUT IREF2 EN CLK2 DRIVE TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo32k
 cclk2 CLK2 0 20f
 iac_core YOUT YIN dc 0 ac 1
 
