@@ -128,7 +128,7 @@ schematic-png: $(CELLS:%=doc/%_schematic.png)
 doc/%_schematic.png: xschem/%.sch scripts/schematic_png.py
 	python3 scripts/schematic_png.py $*
 
-.PHONY: startup-transistor crystal-table supply-sweep duty-sweep noise datasheet-data datasheet-plots startup-plot
+.PHONY: startup-transistor crystal-table trim-record supply-sweep duty-sweep noise datasheet-data datasheet-plots startup-plot
 
 # The whole macro on transistors from a 50 mV kick to its settled amplitude at tt,
 # about an hour on one core, once outside CI; writes doc/startup_transistor.md
@@ -139,6 +139,13 @@ startup-transistor: netlist layout $(VENV)/done
 # negres against the crystal's C0 at tt, ss_0C and ff_70C, outside CI; writes doc/crystal_table.md
 crystal-table: netlist layout $(VENV)/done
 	$(PYTHON) scripts/crystal_table.py 1
+
+# the trim bench at tt, ss_0C and ff_70C, outside CI; its trim.csv files feed the
+# datasheet's frequency and step against TRIM. signoff sim exits 1 for a missed row,
+# which the record shows, and the files must be there whatever it exits with.
+trim-record: netlist layout $(VENV)/done
+	signoff sim signoff/xo32k.toml trim --samples 0 -j 3 --out build/trim_record/run || test $$? -eq 1
+	for corner in tt ss_0C ff_70C; do test -s build/trim_record/run/spec/trim/$$corner/trim.csv || exit 1; done
 
 # the steady bench against supply and the duty bench against amplitude at tt,
 # ss_0C and ff_70C, outside CI; write doc/supply_sweep.md and doc/duty_sweep.md
@@ -158,7 +165,7 @@ datasheet-data: crystal-table supply-sweep duty-sweep noise
 # the datasheet's plots in doc/ from the records' files in build/. The start-up
 # plot also needs the model's envelopes, so it has a target of its own.
 datasheet-plots: $(VENV)/done
-	$(PYTHON) scripts/datasheet_plots.py supply c0 duty
+	$(PYTHON) scripts/datasheet_plots.py supply c0 duty trim
 
 startup-plot: $(VENV)/done
 	$(PYTHON) scripts/datasheet_plots.py startup

@@ -19,11 +19,12 @@ constant scaled by hand in the fitted card, and F16 from the flow bench.
 
 The landing that completed the specification was then reviewed on a clean clone, findings R29 to
 R31, and the plan beyond the specification (the whole macro drawn, a load trim bank and a drive
-input) had a review of its own, findings R32 to R38. R32 to R38 belong to the load trim bank and the
-drive input, which are not built yet, and stay open until that work lands. F17 and F18 came up while
+input) had a review of its own, findings R32 to R38. F17 and F18 came up while
 xo_load, xo_bias and xo_squarer were drawn, and their figures are from ``signoff run`` of each
 block's own configuration on 2026-12-23. The covering runs of R29 to R31 and F17 to F19 are in
-``make check`` at commit 54250b4.
+``make check`` at commit 54250b4. R32 to R38 were built with the trim bank and DRIVE, and F20 and F21
+came up then. Their figures are from ``signoff sim signoff/xo32k.toml`` of the named bench with every
+leaf extracted, and from ``signoff run`` of xo_load and xo_reg, on the sources of commit 557077f.
 
 .. list-table::
    :header-rows: 1
@@ -395,13 +396,67 @@ block's own configuration on 2026-12-23. The covering runs of R29 to R31 and F17
      - The README and the datasheet give one port table for the hard macro (VDD, VSS, XIN, XOUT,
        IREF, EN, CLK) and one for xo_ctrl, the soft logic placed beside it.
      - LVS of xo32k_macro, which compares exactly the hard macro's ports
-   * - R32 to R38
-     - Findings on the load trim bank and the drive input (the top of a centred bank, the drive
-       mode's reach, the bank's span and its agreement row, extra drive current, switching a bit,
-       and unit capacitors against large plates).
-     - open
-     - Not built yet. They are taken up with the trim bank in xo_load and DRIVE in xo_reg.
-     - the trim and drive rows, when built
+   * - R32
+     - The top of a bank centred on 12 pF a pin adds 2.07 to 2.40 pF across the pins, which a fit of
+       the crystal table puts at 294 to 334 kohm with the crystal, under 350.
+     - serious
+     - The nominal code is 155 of 255 with a fixed part of six 26.4 x 22.2 um plates a pin, so code
+       155 gives 12.00 pF a pin extracted at tt and code 255 adds 2.68 pF a pin (1.34 across). The
+       top code reads 409.7, 366.3 and 403.0 kohm with the crystal at tt, ss_0C and ff_70C. At code 0
+       the pins are 4.3 pF lighter, and there the core relaxes without the crystal (F20).
+     - negative_resistance_with_crystal_top; core_stability_lowest (pending)
+   * - R33
+     - A doubled tail can't give 500 kohm with the crystal at the top code, because the source
+       coupling saturates.
+     - serious
+     - The drive row is judged at the nominal code. DRIVE high gives 987.0, 844.9 and 945.0 kohm
+       there with the crystal, and 523.2, 488.3 and 462.9 kohm at the top code, at tt, ss_0C and
+       ff_70C.
+     - negative_resistance_with_crystal_drive, negative_resistance_with_crystal_top
+   * - R34
+     - A bank centred on 12 pF spans 74.5 to 83.3 ppm, short of 80 ppm.
+     - serious
+     - The re-placed bank spans 81.0, 76.2 and 86.5 ppm at tt, ss_0C and ff_70C on the model with the
+       extracted bank, still short at ss_0C (F21). The steps are 0.63, 0.60 and 0.92 ppm at most and
+       0.16, 0.05 and 0.16 ppm at least.
+     - trim_step, trim_step_least; trim_range (pending)
+   * - R35
+     - The agreement row compared a settled span with held ones.
+     - serious
+     - The model is preset at 0.3 V and at 0.7 V and compared span for span with the steady bench's
+       freq_low_ppm and freq_high_ppm at codes 0 and 255, run by the same bench at tt: 113.5 against
+       112.7 ppm (0.69%) and 85.0 against 85.1 ppm (0.13%).
+     - trim_agreement_low, trim_agreement_high
+   * - R36
+     - Doubling the whole reference puts 0.92 uA on the 0.3 V run and leaves a base that the regulator
+       can't remove.
+     - serious
+     - DRIVE switches in a second comparator tail and a second boost diode and output in xo_reg, so
+       the boost at zero amplitude goes from 10.24 to 20.33 nA at tt (ratio 1.98 at every corner) and
+       nothing else moves. Supply in drive mode is 0.60 uA at ss_0C and ff_70C, and the amplitude
+       window holds at codes 0 and 255 and in drive mode at ss_0C and ff_70C.
+     - supply_current_drive; amplitude_grows_trim, amplitude_decays_trim, amplitude_grows_drive,
+       amplitude_decays_drive; xo_reg row drive_boost_ratio
+   * - R37
+     - A bit that turns on steps the pins' common mode down, and an open node held at 0 V forward
+       biases its switch at the troughs.
+     - moderate
+     - Each open node has a one-sided clamp on nb whose drain is the bit's own complement, so it
+       draws nothing once its switch is on. Each switch gate rises through a 5 nA pb source onto an
+       accumulation MOS capacitor, 4 pF on bit 7, so bit 7 takes about 365 us from 0.3 to 0.8 V on
+       its gate and the pins' common mode moves 38 to 42 mV in the block's own run. The retrim bench
+       at ss_0C steps 127 to 128 and back and toggles DRIVE: one CLK edge in each of 164 cycles,
+       0.39 V at the end.
+     - retrim_edges_least, retrim_edges_most, retrim_amplitude
+   * - R38
+     - 255 unit plates a pin would add over 1000 extracted nodes, and large plates don't ratio with
+       units.
+     - moderate
+     - Bits 7 to 4 are 14.36 um segments (8, 4, 2 and 1 plates) and bits 3 to 0 are 3.47 um units
+       that add up to a segment in the kit's model, 30 plates a pin with dummies at the edges, each
+       bit one instance with MF and m equal to its plates. Every carry steps forward in 10 mismatch
+       samples (28.1 to 29.7 fF at the top carry), and the smallest step is 6.6 fF at ss_0C.
+     - xo_load rows bank_step_least and bank_carry_mismatch; fault bank_bits_swapped
    * - F17
      - xo_load drawn with the schematic's 24.35 um units extracted at 12.575 pF a pin, 4.8% above
        the 12 pF that every bench assumed, because Magic adds the metal4-over-metal3 fringe to each
@@ -428,4 +483,25 @@ block's own configuration on 2026-12-23. The covering runs of R29 to R31 and F17
        with the crystal by +0.1, 0.0 and +0.2%, the clock by at most 0.12 ppm and the supply
        current by 0.1%, so the estimate held.
      - xo32k_macro rows at every corner
-
+   * - F20
+     - At code 0 the core relaxes without the crystal at about 11 kHz, 0.35 V peak differential:
+       residual 893% at ss_0C and 633% at tt (0.28% at ff_70C). At tt code 32 still decays, and with
+       the reference 20% high it relaxes too.
+     - serious
+     - Open. Six changes were run on the extracted leaves at ss_0C, code 0. Cs 50% larger (922%),
+       Rs halved (1302%) and Rs doubled (876%) left it relaxing. Cs 25% smaller and Rb halved stopped
+       it, but took the top code's negative resistance with the crystal from 366 to 232 and 261 kohm.
+       2 pF more on each pin stopped it and 1 pF did not, but the bank has no room to give that up
+       (F21). A half-circuit study of the split tail found no sizes that hold both. The core needs
+       more selectivity between 11 kHz and 32.768 kHz.
+     - core_stability_lowest (pending)
+   * - F21
+     - The span from code 0 to code 255 is 76.2 ppm at ss_0C, under 80 ppm, on the model with the
+       extracted bank.
+     - serious
+     - Open. The settled amplitude falls from 0.55 V at code 0 to 0.39 V at code 255 at ss_0C, and the
+       frequency falls with amplitude, which takes about 8 ppm off the span. Neither end of the bank
+       can move: the top code is 366 kohm with the crystal at ss_0C against 350, and code 0 already
+       relaxes (F20). A regulator that holds the amplitude closer across the bank, or a core with
+       more margin at both ends, is needed.
+     - trim_range (pending)

@@ -106,7 +106,7 @@ def negative_resistance_plot():
     axes.axhline(350, color="black", linestyle=":", label="specification, 350 kohm")
     axes.set_xlabel("crystal shunt capacitance C0 (pF)")
     axes.set_ylabel("negative resistance with C0 (kohm)")
-    axes.set_title(f"Negative resistance at start-up bias ({SOURCE})", fontsize=9)
+    axes.set_title("Negative resistance at start-up bias (transistors, every leaf extracted)", fontsize=9)
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
     save(plot, "negres_c0.png")
@@ -156,7 +156,48 @@ def startup_plot():
         print(f"datasheet_plots: tt from 50 mV, {name}: growth {rate:.4g} per s over 2 to 20 ms, settled {settled:.4g} V")
 
 
-PLOTS = {"supply": supply_plot, "c0": negative_resistance_plot, "duty": duty_plot, "startup": startup_plot}
+def trim_curves():
+    curves = {}
+    for corner in CORNERS:
+        rows = read_table(BUILD / "trim_record" / "run" / "spec" / "trim" / corner / "trim.csv",
+                          ["code", "frequency_error_ppm"], "trim-record")
+        codes = [row["code"] for row in rows]
+        if codes != list(range(256)):
+            raise PlotError(f"trim.csv at {corner} does not hold codes 0 to 255 in order")
+        curves[corner] = [row["frequency_error_ppm"] for row in rows]
+    return curves
+
+
+def trim_plots():
+    curves = trim_curves()
+    plot, axes = figure()
+    for corner, ppm in curves.items():
+        axes.plot(range(256), ppm, "-", color=COLOURS[corner], label=corner)
+    axes.axvline(155, color="black", linestyle=":", label="nominal code 155")
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("frequency error at the settled amplitude (ppm)")
+    axes.set_title("Frequency against TRIM (model, every leaf extracted)", fontsize=9)
+    axes.set_xlim(0, 255)
+    axes.legend(fontsize=8)
+    save(plot, "trim_frequency.png")
+
+    # a step is the fall of frequency from one code to the next
+    plot, axes = figure()
+    for corner, ppm in curves.items():
+        steps = [ppm[code] - ppm[code + 1] for code in range(255)]
+        axes.plot(range(1, 256), steps, "-", color=COLOURS[corner], linewidth=0.8, label=corner)
+    axes.axhline(1.0, color="black", linestyle=":", label="largest step allowed, 1 ppm")
+    axes.axhline(0.0, color="0.4", linewidth=0.8)
+    axes.set_xlabel("TRIM code after the step")
+    axes.set_ylabel("frequency step from the code below (ppm)")
+    axes.set_title("Step against TRIM (model, every leaf extracted)", fontsize=9)
+    axes.set_xlim(0, 256)
+    axes.legend(fontsize=8)
+    save(plot, "trim_step.png")
+
+
+PLOTS = {"supply": supply_plot, "c0": negative_resistance_plot, "duty": duty_plot, "startup": startup_plot,
+         "trim": trim_plots}
 
 
 def main(names):

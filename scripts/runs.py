@@ -39,12 +39,20 @@ def commit_text(record):
 
 
 def drawn_blocks(config=CONFIG):
-    return [cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")]
+    """Blocks that the configuration simulates from their layouts: every listed cell once the library has one."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    if library.get("layout"):
+        return list(library.get("cells", []))
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
 
 
 def netlist_text(drawn, schematic=False):
     if schematic or not drawn:
         return "every block on its schematic"
+    cells = tomllib.loads(CONFIG.read_text()).get("library", {}).get("cells", [])
+    if set(cells) <= set(drawn):
+        return "every leaf extracted from its layout (capacitance only) and estimated wire loads between the blocks"
     return f"{' and '.join(drawn)} extracted from their layouts and the other blocks on their schematics"
 
 

@@ -1,6 +1,6 @@
 # gomquartzpierce
 
-gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It is a balanced Pierce oscillator: an NMOS pair in weak inversion drives a quartz tuning fork that floats between the two drains (XIN and XOUT), each drain drives the opposite gate through a MIM capacitor, and each gate is biased from its own drain through 20 Mohm of res_xhigh_po. The tail is split in two halves joined by 9.5 pF in parallel with 4 Mohm. At 32.768 kHz that source coupling gives the phase lead that keeps the negative resistance above 350 kohm with the crystal's own shunt capacitance across the pins, while at low frequency it degenerates the pair so it can't latch or relax. An amplitude regulator trims the tail once the oscillation has grown, and a hysteretic comparator squares the pin signal into a CMOS clock.
+gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time clock of a low-power microcontroller on SKY130. It is a balanced Pierce oscillator: an NMOS pair in weak inversion drives a quartz tuning fork that floats between the two drains (XIN and XOUT), each drain drives the opposite gate through a MIM capacitor, and each gate is biased from its own drain through 20 Mohm of res_xhigh_po. The tail is split in two halves joined by 9.5 pF in parallel with 4 Mohm. At 32.768 kHz that source coupling gives the phase lead that keeps the negative resistance above 350 kohm with the crystal's own shunt capacitance across the pins, while at low frequency it degenerates the pair so it can't latch or relax. An amplitude regulator trims the tail once the oscillation has grown, and a hysteretic comparator squares the pin signal into a CMOS clock. An 8-bit bank on each pin (TRIM[7:0]) sets the load, and so the frequency, to a fraction of a ppm, and DRIVE doubles the regulator's boost for crystals of high ESR or shunt capacitance.
 
 ```
    IREF (20 nA in)    EN
@@ -20,7 +20,7 @@ gomquartzpierce is a 32.768 kHz crystal oscillator hard macro for the real-time 
            |       |                                      |       | xo_squarer  |--> CLK
    XOUT o----------+--------------------------------------+       | comparator, |
            |       |                    (XIN and XOUT also   ---> | hd buffer   |
-        xo_load: 12 pF on each pin       drive xo_squarer)        +-------------+
+        xo_load: 12 pF a pin at TRIM 155 drive xo_squarer)       +-------------+
         crystal off chip between XIN and XOUT
 ```
 
@@ -37,6 +37,8 @@ The hard macro is xo32k, one GDS with its abstract LEF, and holds the five analo
 | IREF | analog input | 20 nA reference current sourced into the pin |
 | EN | input | enable, high to run. EN is also the only reset of xo_ctrl, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C in the off bench of the results below, every leaf extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2 |
+| TRIM[7:0] | input | load trim code from a register in the always-on domain, 155 for the nominal 12 pF a pin. A higher code adds load and lowers the frequency. It may change while the macro runs. |
+| DRIVE | input | high to double the regulator's boost, for crystals of high ESR or shunt capacitance at the nominal code. Low for normal use. |
 
 **xo_ctrl (soft logic beside the macro)**
 
@@ -160,7 +162,7 @@ make check      # the measurement tests, then the whole sign-off
 
 `make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws the five leaves and the macro into build/layout (the macro's GDS and its abstract LEF, build/layout/xo32k.lef), and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
 
-The datasheet's records are made outside CI and committed with the runs named: `make crystal-table`, `make supply-sweep`, `make duty-sweep` and `make noise` write doc/crystal_table.md, doc/supply_sweep.md, doc/duty_sweep.md and doc/noise.md, and `make startup-transistor` runs the whole macro on transistors from a 50 mV kick to its settled amplitude (about 90 minutes on one core) and writes doc/startup_transistor.md. `make datasheet-plots` and `make startup-plot` draw the curves from those records and from `make startup-model` at each corner (and `CORNER=tt KICK_MV=50`). `make schematic-png` draws the leaf schematics with xschem under xvfb-run and ImageMagick, and `make xo_ctrl-png` draws xo_ctrl from the last `make flow`.
+The datasheet's records are made outside CI and committed with the runs named: `make crystal-table`, `make supply-sweep`, `make duty-sweep` and `make noise` write doc/crystal_table.md, doc/supply_sweep.md, doc/duty_sweep.md and doc/noise.md, and `make startup-transistor` runs the whole macro on transistors from a 50 mV kick to its settled amplitude (about 90 minutes on one core) and writes doc/startup_transistor.md. `make trim-record` runs the trim bench at every corner for the datasheet's frequency and step against TRIM. `make datasheet-plots` and `make startup-plot` draw the curves from those records and from `make startup-model` at each corner (and `CORNER=tt KICK_MV=50`). `make schematic-png` draws the leaf schematics with xschem under xvfb-run and ImageMagick, and `make xo_ctrl-png` draws xo_ctrl from the last `make flow`.
 
 ## Tools
 

@@ -24,17 +24,17 @@ An NMOS pair in weak inversion drives the crystal, which floats between the two 
            |       |                                      |     | xo_squarer  |    | xo_ctrl |
    XOUT o----------+--------------------------------------+     | comparator, |--->| 14-bit  |--> READY
            |       |                    (XIN and XOUT also ---> | hd buffer   |    | counter |
-        xo_load: 12 pF on each pin       drive xo_squarer)      +------+------+    +---------+
+        xo_load: 12 pF a pin at TRIM 155 drive xo_squarer)      +------+------+    +---------+
         crystal off chip between XIN and XOUT                          +--> CLK
 ```
 
 | Block | Contents | View |
 |---|---|---|
 | xo_core | pair M1 and M2 (10/1), loads M3 and M4 (2/20), gate bias 20 Mohm, Cc 2.1 pF, split tail M5a and M5b (8 units each) with Cs and Rs, common-mode averaging (2 x 40 Mohm with 1.1 pF bypass) and follower, tail mirror M6 with Rf and Cf | drawn, extracted |
-| xo_reg | detector followers on XIN and XOUT with a 2 pF hold capacitor, reference followers on cm with an offset resistor, comparator pair and boost mirror, EN switches | drawn, extracted |
+| xo_reg | detector followers on XIN and XOUT with a 2 pF hold capacitor, reference followers on cm with an offset resistor, comparator pair and boost mirror, a second comparator tail and boost mirror switched in by DRIVE, EN switches | drawn, extracted |
 | xo_bias | IREF diode, a 1:1 mirror into a pb diode of two parallel units, the tail reference (10 nA) from one of them, EN switches | drawn, extracted |
 | xo_squarer | hysteretic NMOS comparator, current-starved inverter, sky130_fd_sc_hd__buf_2 | drawn, extracted |
-| xo_load | 12 pF of cap_mim_m3_1 on each pin | drawn, extracted |
+| xo_load | on each pin a fixed part and an 8-bit bank of cap_mim_m3_1 switched by TRIM[7:0], 12 pF at the nominal code 155, with each bit's switch, clamp and slow gate driver | drawn, extracted |
 | xo_ctrl | reset synchroniser and 14-bit counter for READY | RTL, placed and routed on sky130hd |
 
 The leaf schematics, as drawn in xschem:
@@ -58,10 +58,12 @@ The hard macro is xo32k, one GDS with its abstract LEF, and holds the five analo
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| XIN, XOUT | analog | crystal pins. Each carries 12 pF on chip, and the crystal sees about 6 pF plus half the board capacitance. |
+| XIN, XOUT | analog | crystal pins. Each carries 12 pF on chip at the nominal TRIM code 155, and the crystal sees about 6 pF plus half the board capacitance. |
 | IREF | analog input | 20 nA reference current sourced into the pin (16 to 24 nA, see Reference current) |
 | EN | input | enable, 1.8 V CMOS, high to run. EN is also the only reset of xo_ctrl, whose flip-flops power up in any state. The power-on reset must hold EN low until VDD has settled, and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2, held low while EN is low |
+| TRIM[7:0] | input | load trim code, 1.8 V CMOS from a register in the always-on domain, 155 for the nominal 12 pF a pin. It may change while the macro runs (see Load trim and drive). |
+| DRIVE | input | drive mode, 1.8 V CMOS from the same register, high to double the regulator's boost for crystals of high ESR or C0. Low for normal use. |
 
 **xo_ctrl (soft logic beside the macro)**
 
@@ -87,7 +89,7 @@ The balanced form comes from the SiGe BiCMOS oscillators around an above-IC FBAR
 
 **Bipolar stages became nfet_01v8 devices in weak inversion.** A bipolar pair gets its transconductance from its collector current with no slope factor, and its bases are biased through resistors that carry base current. The MOS pair runs at about 180 nA a side with a W/L of 10/1, where gm is about 4.7 uS at tt (gm/I of 26 per volt, from the model bench's fit to the extracted pair, `make startup-model CORNER=tt` at commit 1afb0bc). The gates draw no DC current, so each can be biased from its own drain through 20 Mohm of res_xhigh_po. The split tail uses the source transconductance, which is n times gm (n is 1.2 in the model's fit), and the sources carry Cs and Rs in place of the shared tail of the SiGe design, which would make the capacitively coupled pair a multivibrator. The weak-inversion pair also sets the amplitude detector's law: the hold node of a weak-inversion follower rises by n UT ln I0(A/(n UT)) for a swing A on each pin.
 
-**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM to VSS (ten 23.78 um units, 12.0 pF extracted at tt in xo_load's own run). The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included, from the extracted core in the negres bench's AC run) and makes the frequency follow the amplitude (see Frequency against supply).
+**The GHz tank became a crystal floating between two anti-phase nodes, each loaded by 12 pF of cap_mim_m3_1.** The FBAR was built above the IC and resonated near 5 GHz. Here the crystal sits off chip between XIN and XOUT, and each pin carries 12 pF of MIM to VSS at the nominal trim code (12.00 pF extracted at tt in xo_load's own run). The crystal sees the two loads in series, 6 pF, which is the load it is cut for, and with the pads and the other blocks' inputs about 6.6 pF. The loads sit in the differential path, so they set the pulling (about 27 ppm per pF of load at the crystal) and the start-up margin (see Crystal). The split tail's source coupling looks like a negative capacitance in series with the core's negative resistance, which lowers the capacitance that the motional arm sees at start-up bias from about 8 pF to 5.1 pF at tt (C0 and the pads included, from the extracted core in the negres bench's AC run) and makes the frequency follow the amplitude (see Frequency against supply).
 
 **The tail capacitor, which filtered current-source noise, now also low-passes the amplitude loop.** Cf (14.4 pF of MIM) sits on the tail mirror's gate line behind Rf (20 Mohm of res_xhigh_po). It still filters the noise of the mirror and of the regulator's boost, and it is now a pole of the amplitude loop as well, at 0.39 ms at tt (0.49 ms at ss_0C, 0.31 ms at ff_70C, from the model bench's fit to the extracted core, `make startup-model` at commit 1afb0bc). The slowest part of that loop is the crystal's own envelope, whose time constant is tens of milliseconds, so the loop settles without overshoot. In the model the envelope still approached its final value from below with the tail filter 30 times slower.
 
@@ -288,19 +290,87 @@ The removal check from the synchroniser's output to the count's reset pins is th
 
 The sections below come from ngspice on transistors, outside CI. Their runs predate the drawing of xo_load, xo_bias and xo_squarer, so unless a section says otherwise, xo_core and xo_reg are their extracted layouts (capacitance only) and the other blocks their schematics with estimated wire loads. Each section names the run behind its figures and the generated record that holds the full set.
 
-The core is designed for a tuning fork of 70 kohm ESR, 3 fF motional capacitance and 1.5 pF shunt capacitance C0, cut for a 6 pF load. The shunt capacitance is what limits the crystals that it can start, because C0 sits across the pins in parallel with the core and cuts the negative resistance that the crystal's ESR meets. We keep a start-up margin of five, so the largest ESR is a fifth of the negative resistance with C0 and the pads across the pins, at start-up bias:
+The core is designed for a tuning fork of 70 kohm ESR, 3 fF motional capacitance and 1.5 pF shunt capacitance C0, cut for a 6 pF load. The shunt capacitance is what limits the crystals that it can start, because C0 sits across the pins in parallel with the core and cuts the negative resistance that the crystal's ESR meets. We keep a start-up margin of five, so the largest ESR is a fifth of the negative resistance with C0 and the pads across the pins, at start-up bias. At the nominal TRIM code and with DRIVE low:
 
 | C0 (pF) | ESR max at tt (kohm) | ESR max at ss_0C (kohm) | ESR max at ff_70C (kohm) | ESR max at every corner (kohm) |
 |---|---|---|---|---|
-| 1.0 | 166 | 135 | 186 | 135 |
-| 1.5 | 136 | 115 | 143 | 115 |
-| 2.0 | 112 | 99 | 112 | 99 |
+| 1.0 | 161 | 133 | 176 | 133 |
+| 1.5 | 132 | 114 | 136 | 114 |
+| 2.0 | 110 | 98 | 107 | 98 |
 
-The bench crystal (70 kohm, 1.5 pF) therefore starts with a margin of 8.2 at the weakest corner, ss_0C. The curve below runs C0 from 0.5 to 3.0 pF. The negative resistance with C0 stays above the specification's 350 kohm up to 3.0 pF at every corner. It falls fastest at ff_70C, which becomes the weakest corner at 3.0 pF. With the reference 20% low the ss_0C figure falls to 312 kohm at 3.0 pF.
+The bench crystal (70 kohm, 1.5 pF) therefore starts with a margin of 8.1 at the weakest corner, ss_0C. The curve below runs C0 from 0.5 to 3.0 pF in both modes. With DRIVE low the negative resistance with C0 stays above the specification's 350 kohm up to 3.0 pF at every corner (354 kohm at ff_70C, which falls fastest). With the reference 20% low the ss_0C figure falls to 306 kohm at 3.0 pF. The drive mode's table is under Load trim and drive.
 
-![Negative resistance with C0 against C0 at tt, ss_0C and ff_70C](negres_c0.png)
+![Negative resistance with C0 against C0 at tt, ss_0C and ff_70C, DRIVE low and high](negres_c0.png)
 
-Source: `make crystal-table` at commit 0440770, which runs `signoff sim signoff/xo32k.toml negres --corner tt,ss_0C,ff_70C --samples 0 -j 1 --out build/crystal_table/run --at c0_pf=0.5,...,3.0` (record: Crystal shunt capacitance and ESR). Extracted xo_core and xo_reg.
+Source: `make crystal-table` at commit 557077f (its scripts then uncommitted), which runs `signoff sim signoff/xo32k.toml negres --corner tt,ss_0C,ff_70C --samples 0 -j 3 --out build/crystal_table/run --at c0_pf=0.5,...,3.0 --at drive=0,1` (record: Crystal shunt capacitance and ESR). Every leaf extracted, with estimated wire loads between the blocks.
+
+## Load trim and drive
+
+Each crystal pin carries a fixed part of six 26.4 x 22.2 um MIM plates and an 8-bit binary bank, and TRIM[7:0] switches the same bits on both pins. A higher code adds load, so the frequency falls as the code rises. Code 155 gives 12.00 pF a pin extracted at tt, the load that every other figure in this datasheet is taken at. Code 0 is 7.67 pF and code 255 is 14.69 pF at tt (8.55 and 16.45 pF at ss_0C, 6.85 and 13.02 pF at ff_70C, where the MIM corner moves every plate by about 11%).
+
+| Bit | Plates a pin | Plate | Switch (W/L, um) |
+|---|---|---|---|
+| TRIM[7] | 8 | 14.36 um segment | 8/0.15 |
+| TRIM[6] | 4 | segment | 4/0.15 |
+| TRIM[5] | 2 | segment | 2/0.15 |
+| TRIM[4] | 1 | segment | 1/0.15 |
+| TRIM[3] | 8 | 3.47 um unit | 0.5/0.15 |
+| TRIM[2] | 4 | unit | 0.42/0.15 |
+| TRIM[1] | 2 | unit | 0.42/0.15 |
+| TRIM[0] | 1 | unit | 0.42/0.15 |
+
+Sixteen units add up to one segment in the kit's model, area and perimeter together, and the plates sit in common centroid with dummies round each array, so the carries hold over the MIM corners and mismatch. In xo_load's own run the smallest step between adjacent codes is 20.1, 6.6 and 16.4 fF a pin at tt, ss_0C and ff_70C, and over ten mismatch samples at tt the top carry (127 to 128) steps by 28.1 to 29.7 fF. Each plate has its bottom plate on the pin and its top plate on its bit's nfet switch to VSS. An open switch leaves that node floating, and a one-sided clamp on nb holds it up at the troughs of the swing, so no junction is forward biased. Each switch's gate rises through a 5 nA source from pb onto a MOS capacitor (4 pF for TRIM[7]), so a bit that turns on takes a few hundred microseconds and the core's common-mode loop follows it. Turn-off is fast. Once settled, the bank draws leakage only.
+
+### Frequency against code
+
+The trim bench fits the Verilog-A model at each corner, takes the bank's capacitance at every code from an AC run of extracted xo_load at the same corner, and runs the model to its settled amplitude at codes 0, 40, 96, 155 and 255. Every other code follows from the crystal's pulling, with the load it meets fitted to those five runs (within 0.03 ppm). On the bench crystal:
+
+| | tt | ss_0C | ff_70C |
+|---|---|---|---|
+| frequency error at code 0 (ppm) | +42.2 | +21.6 | +67.5 |
+| at code 64 (ppm) | +13.5 | -5.6 | +36.9 |
+| at code 155 (ppm) | -15.9 | -33.3 | +5.5 |
+| at code 255 (ppm) | -38.8 | -54.7 | -19.0 |
+| span from code 0 to 255 (ppm), row trim_range, at least 80 | 81.0 | 76.2 (pending) | 86.5 |
+| largest step (ppm), row trim_step, at most 1 | 0.63 | 0.60 | 0.92 |
+| smallest step (ppm), row trim_step_least, at least 0 | 0.16 | 0.05 | 0.16 |
+| settled amplitude at codes 0 and 255 (V) | 0.55, 0.41 | 0.55, 0.39 | 0.55, 0.42 |
+
+![Frequency against TRIM at tt, ss_0C and ff_70C](trim_frequency.png)
+
+![Step against TRIM at tt, ss_0C and ff_70C](trim_step.png)
+
+The steps are largest near the bottom of the bank, where the crystal pulls most, and at the carry into the segments (code 15 to 16 and its multiples), where the units and the segments differ most over the MIM corners. The span misses its 80 ppm at ss_0C. The settled amplitude falls from 0.55 V at code 0 to 0.39 V at code 255 there, and the frequency falls with amplitude, which takes about 8 ppm off the span (design review F21). The model's span agrees with the transistors' at tt, span for span with both held at the same amplitude: 113.5 against 112.7 ppm at 0.3 V (0.7%) and 85.0 against 85.1 ppm at 0.7 V (0.1%).
+
+Source: `make trim-record` at commit 557077f, which runs `signoff sim signoff/xo32k.toml trim --samples 0 -j 3 --out build/trim_record/run`. Model fitted to every leaf extracted, bank from extracted xo_load, transistors for the agreement. xo_load's figures are from `signoff run signoff/xo_load.toml` on the same sources.
+
+### Codes to use
+
+**Codes 0 to 63 must not be used.** With the pins that light, the core relaxes at about 11 kHz without the crystal at tt and ss_0C (core_stability_lowest, pending, design review F20). At code 64 the stability bench decays at every corner with the reference at 16, 20 and 24 nA (`signoff sim signoff/xo32k.toml stability --at trim=64`, every leaf extracted), as it does at the nominal code, and heavier codes stand further from the relaxation. That leaves 52.3, 49.1 and 55.9 ppm of range at tt, ss_0C and ff_70C.
+
+For a crystal cut for 6 pF on the bench's 1 pF of pad a pin, the frequency error is zero near code 102 at tt, 49 at ss_0C and 175 at ff_70C. Board capacitance lowers the frequency by about 13 ppm for each pF on both pins, which takes about 30 codes off near code 100. With codes below 64 excluded, such a crystal can be brought to zero at tt on up to about 2 pF a pin of pad and board, and not at ss_0C. A crystal cut for a higher load runs lower and needs a higher code.
+
+### Trimming in production
+
+1. Power the board with the crystal fitted, write code 155 with DRIVE low, raise EN and wait for READY.
+2. Measure CLK against a reference and compute its error in ppm.
+3. Divide the error by the local slope to get the change of code: about 0.23 ppm a code above code 155 and 0.45 ppm a code below it at tt (the table above gives the curve). A frequency that is high needs a higher code.
+4. Write the new code, wait at least 0.1 s for the bank and the amplitude to settle, and measure again. One more step of a few codes is usually enough, because the steps are 0.05 to 0.92 ppm.
+5. Store the code in the always-on domain's non-volatile copy, so that it is written before EN rises at every power-up.
+
+The code can be written while the macro runs. The retrim bench at ss_0C steps the code from 127 to 128 and back while the macro oscillates at its settled amplitude, the largest common-mode step of the bank, then toggles DRIVE: CLK gives exactly one rising edge in each of 164 cycles, the pins' common mode dips by 25 mV at most, and the amplitude ends at 0.39 V (`signoff sim signoff/xo32k.toml retrim`, every leaf extracted).
+
+### Drive mode
+
+DRIVE high switches in a second comparator tail and a second boost mirror in xo_reg, which doubles the regulator's boost (10.24 to 20.33 nA at zero amplitude at tt) and nothing else. The start-up tail rises by about half, and because the source coupling saturates much of the extra current turns into negative capacitance rather than negative resistance. At the nominal code the negative resistance with the crystal rises from 568 to 845 kohm at ss_0C, the weakest corner, and at the top code from 366 to 488 kohm. The regulator still sets the amplitude, so the steady figures hold, and the supply rises by about 0.15 uA (0.60 uA at ss_0C and ff_70C). Use DRIVE for crystals of high ESR or high C0 at codes near the nominal. At the nominal code with DRIVE high:
+
+| C0 (pF) | ESR max at tt (kohm) | ESR max at ss_0C (kohm) | ESR max at ff_70C (kohm) | ESR max at every corner (kohm) |
+|---|---|---|---|---|
+| 1.0 | 257 | 205 | 274 | 205 |
+| 1.5 | 197 | 169 | 189 | 169 |
+| 2.0 | 154 | 140 | 136 | 136 |
+
+Source: the same `make crystal-table` run as under Crystal.
 
 ## Standby
 
@@ -404,7 +474,7 @@ Source: the crossing runs from `make crossings` at commit e02b27a (record: Cross
 
 ## Layout
 
-The hard macro is 218 x 486 um (0.106 mm2, the size in its LEF). Every leaf is drawn by a Magic script of its own (layout/) from the kit's device generators, and layout/xo32k.tcl places the five leaves, wires the nets between them and writes the GDS and an abstract LEF (`make layout`, build/layout/). The floorplan follows the signal. The two load arrays sit at the bottom, xo_core above them on the macro's axis, and the squarer, xo_reg and xo_bias in a row over the core, with the bias lines in a channel between the squarer and xo_reg. XIN and XOUT run up the left and right edges from the load arrays past the core's pins to two buses over the core. Each trunk is the mirror image of the other, and the buses are of equal length, the XOUT bus carrying a short stub past the squarer for that. CLK leaves the squarer at its top and goes straight to the top edge, clear of both pins.
+The hard macro is 218 x 540.96 um (0.118 mm2, the size in its LEF). Every leaf is drawn by a Magic script of its own (layout/) from the kit's device generators, and layout/xo32k.tcl places the five leaves, wires the nets between them and writes the GDS and an abstract LEF (`make layout`, build/layout/). The floorplan follows the signal. The two load arrays with their trim banks sit at the bottom, xo_core above them on the macro's axis, and the squarer, xo_reg and xo_bias in a row over the core, with the bias lines in a channel between the squarer and xo_reg. XIN and XOUT run up the left and right edges from the load arrays past the core's pins to two buses over the core. Each trunk is the mirror image of the other, and the buses are of equal length, the XOUT bus carrying a short stub past the squarer for that. CLK leaves the squarer at its top and goes straight to the top edge, clear of both pins. TRIM[7:0] drop straight from the bank's drivers to the bottom edge, DRIVE leaves xo_reg on the right, and nb and pb reach the bank from the bias channel round the top-left corner and down the left edge.
 
 VSS is a ring on metal4 round the macro and VDD a ring on metal5 over it. Straps on the same metals reach every block: the core's first-metal frame from both side rings, the load arrays' bottom plates from the bottom ring, and a metal4 VSS strap and a metal5 VDD strap down the bias channel for xo_reg, xo_bias and the core's VDD. Every leaf taps its own substrate and wells.
 
@@ -414,13 +484,15 @@ The pins as the abstract LEF gives them (build/layout/xo32k.lef, written by `mak
 |---|---|---|
 | VDD | metal5 | right edge, x 215 to 218 over the full height, one side of the VDD ring |
 | VSS | metal4 | left edge, x 0 to 3 over the full height, one side of the VSS ring |
-| XIN | metal3 | left edge, y 275.6 to 276.4 |
-| XOUT | metal3 | right edge, y 275.6 to 276.4 |
-| IREF | metal3 | right edge, y 473.5 to 473.9 |
-| EN | metal3 | right edge, y 475.9 to 476.3 |
-| CLK | metal3 | top edge, x 115.1 to 115.7 |
+| XIN | metal3 | left edge, y 330.56 to 331.36 |
+| XOUT | metal3 | right edge, y 330.56 to 331.36 |
+| IREF | metal3 | right edge, y 528.46 to 528.86 |
+| EN | metal3 | right edge, y 530.86 to 531.26 |
+| DRIVE | metal3 | right edge, y 478.08 to 478.48 |
+| CLK | metal3 | top edge, x 115.09 to 115.69 |
+| TRIM[7] to TRIM[0] | metal2 | bottom edge, 0.4 um wide, 4.1 um apart, TRIM[7] at x 92.75 to 93.15 and TRIM[0] at x 121.45 to 121.85 |
 
-In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two arrays of ten 23.78 um MIM units are mirror images about the axis, with their bottom plates on VSS and an open column between them for a later trim bank. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, so the units are drawn 2.3% smaller than the first 24.35 um to give 12.0 pF a pin extracted (11.45 pF in the schematic). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above). Extracted flat, the macro costs the benches little: in `make check` at commit 54250b4 its steady bench took 101 to 108 s a corner, against 89 to 94 s with the leaves extracted apart, and the whole of `make check` took 18.3 minutes on eight cores on a clean clone.
+In xo_core the pair and the two tail halves are interdigitated with dummies at both ends, the mirror diode sits at the centre of the tail row, and the gate-bias snakes lie apart with VSS between them. In xo_reg the detector and reference followers share one row in common centroid. xo_load's two halves are mirror images about the axis: on each the fixed plates at the top, the bank's segments in a common-centroid array with dummies round it, the units in a row with a dummy at each end, and under them the switches and clamps of each bit. The gate drivers and their MOS capacitors, shared by both pins, sit in the middle column. Magic's extraction adds the metal4-over-metal3 fringe to every MIM, which the plate sizes allow for (12.00 pF a pin extracted at code 155). xo_bias keeps its nfet mirror units in one row with the IREF diode at the centre, and xo_squarer interdigitates its comparator pair and places the kit's own sky130_fd_sc_hd__buf_2. Each leaf and the whole macro pass DRC in Magic and KLayout and LVS in Netgen under `signoff run`, and each leaf holds a row of its own (results tables above). Extracted flat, the macro costs the benches little: in `make check` at commit 54250b4, before the trim bank, its steady bench took 101 to 108 s a corner, against 89 to 94 s with the leaves extracted apart.
 
 ![xo32k layout](xo32k_layout.png)
 

@@ -105,3 +105,39 @@ Redrawn with a second pb diode unit, xo_bias's pfet row ended its n-well 0.44 um
 ## Fault patch that no longer reached the simulated netlist
 
 With the units resized, the load_doubled patch no longer applied to xo_load.sch, and once xo_load was simulated extracted a schematic-only patch would not have changed the netlist that the model bench simulates. The patch now draws twenty units in the layout as well as in the schematic, and the fault rebuilds xo_load's layout.
+
+## Clamps that drew current with their bit on
+
+The first clamp on each open bit node had its drain on VDD and its gate on nb. With the bit on, the node sits at VSS and the clamp passed its whole nb current, 20 nA a clamp for W=1 L=8. The clamp's drain now goes to the bit's own complement, which is low exactly when the switch is on, and the clamp is a W=0.42 L=0.5 head in series with W=0.42 L=16, about 5.8 nA with the node at 0 V. Settled, xo_load draws under 0.5 nA.
+
+## Switch gates that rose fast at ss_0C
+
+A pfet gate capacitor tied to VDD left inversion at 1.62 V right in the switch's threshold region, so the gate crossed it in a few microseconds. The capacitors are now pfets in accumulation with their well on VSS, 4 pF on bit 7 and 2 pF on bit 6. With 1 pF the common mode stepped by 77 mV when bit 7 turned on (extracted, tt), and with 4 pF by 38 mV.
+
+## Steps piled up at the carries
+
+Every open bit node keeps about 8 fF to ground from its wiring, its switch and its clamp, whatever the bit's size, so each carry of the extracted bank stepped by up to 94 fF a pin at ff_70C, about 1.8 ppm. Each bit bus now runs the same 48 um over a metal2 plate on the pin and has a short clamp head on the node. The largest step is 0.92 ppm at ff_70C on the model. A longer plate evened the steps further at ff_70C but took the carries into the segments below zero at ss_0C.
+
+## Pins heavier once the bank was drawn
+
+With the bank's metal2 plates the pins extracted at 12.03 pF at code 155. The fixed plates are now 26.4 x 22.20 um, which gives 12.00 pF.
+
+## Layout rule errors in the first bank and drive drawings
+
+The first xo_load bank failed Magic's DRC where a metal5 via met a plate's top contact, where generated devices with one gate contact put their pads 0.155 um (nfet) or 0.18 um (pfet) off the origin, where abutted pfet rings overlapped, and where via pads were wider than their wires. Plates are now drawn with 85% contact coverage and the via lands on the bare strip, the script applies the offsets, drivers stand 4.1 um apart, and wires are as wide as their pads. The first DRIVE devices in xo_reg failed LVS because the gate line of the sink row stopped short of the new units, and DRC where the short devices shared a ring side with the long ones. The gate line now runs on, and the short rows draw no contacts on that side.
+
+## A rerun that lost its measurement window
+
+xo_reg's transfer deck reruns the zero-amplitude hold in the other DRIVE mode. ngspice kept the first run's `let` vectors, so the rerun's measures found no window. The values now pass from one run to the next in shell variables.
+
+## The model's bank loss with EN low
+
+The bank's loss change was first a conductance from each pin to a fixed level. Below the nominal code a stand-in bank gave a negative change, which left the pins with no operating point while EN was low, and ngspice fell back to a transient operating point that started one run with 459 uA of motional current. The loss now acts only between the pins, and the model bench fails any run whose operating point needed the fallback.
+
+## Frequency resolution of the model's runs
+
+wrdata wrote time to 9 digits, 1 ns at 0.4 to 0.8 s, and the reference crystal's frequency moved by 0.7 ppm between runs of 0.4 s and 0.5 s. The model decks set numdgt to 15. A settled run's frequency over 50 cycles also wanders by 0.17 ppm rms, too much for steps near 0.5 ppm, so the trim bench measures over the last 0.1 s once the envelope holds within 0.1%. A fit of the crystal's pulling with a fixed load missed the runs by 0.6 ppm because the settled amplitude falls from 0.57 to 0.43 V across the bank at tt, and the load is now fitted as a quadratic in the bank's change.
+
+## The core relaxes at the lowest code
+
+At code 0 the pins are 4.3 pF lighter than at the nominal code, and without the crystal the core relaxes at about 11 kHz with 0.35 V peak differential: 893% residual at ss_0C and 633% at tt. It is not fixed. Changes of Cs or Rb that stop it take the top code's negative resistance with the crystal under 350 kohm, and Rs alone does not stop it. core_stability_lowest stands in signoff/pending, and the design review (F20) lists the runs.
