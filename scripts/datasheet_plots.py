@@ -168,32 +168,29 @@ def trim_curves():
     return curves
 
 
-def trim_plots():
-    curves = trim_curves()
+def trim_plot(curves, name, title, ylabel, first, mark):
+    """One curve a corner against the code, with a reference line."""
     plot, axes = figure()
-    for corner, ppm in curves.items():
-        axes.plot(range(256), ppm, "-", color=COLOURS[corner], label=corner)
-    axes.axvline(155, color="black", linestyle=":", label="nominal code 155")
-    axes.set_xlabel("TRIM code")
-    axes.set_ylabel("frequency error at the settled amplitude (ppm)")
-    axes.set_title("Frequency against TRIM (model, every leaf extracted)", fontsize=9)
+    for corner, values in curves.items():
+        axes.plot(range(first, first + len(values)), values, "-", color=COLOURS[corner], linewidth=1.0, label=corner)
+    mark(axes)
+    axes.set_xlabel("TRIM code" if first == 0 else "TRIM code after the step")
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title} (model, every leaf extracted)", fontsize=9)
     axes.set_xlim(0, 255)
     axes.legend(fontsize=8)
-    save(plot, "trim_frequency.png")
+    save(plot, name)
+
+
+def trim_plots():
+    curves = trim_curves()
+    trim_plot(curves, "trim_frequency.png", "Frequency against TRIM", "frequency error at the settled amplitude (ppm)",
+              0, lambda axes: axes.axvline(155, color="black", linestyle=":", label="nominal code 155"))
 
     # a step is the fall of frequency from one code to the next
-    plot, axes = figure()
-    for corner, ppm in curves.items():
-        steps = [ppm[code] - ppm[code + 1] for code in range(255)]
-        axes.plot(range(1, 256), steps, "-", color=COLOURS[corner], linewidth=0.8, label=corner)
-    axes.axhline(1.0, color="black", linestyle=":", label="largest step allowed, 1 ppm")
-    axes.axhline(0.0, color="0.4", linewidth=0.8)
-    axes.set_xlabel("TRIM code after the step")
-    axes.set_ylabel("frequency step from the code below (ppm)")
-    axes.set_title("Step against TRIM (model, every leaf extracted)", fontsize=9)
-    axes.set_xlim(0, 256)
-    axes.legend(fontsize=8)
-    save(plot, "trim_step.png")
+    steps = {corner: [ppm[code] - ppm[code + 1] for code in range(255)] for corner, ppm in curves.items()}
+    trim_plot(steps, "trim_step.png", "Step against TRIM", "frequency step from the code below (ppm)",
+              1, lambda axes: axes.axhline(1.0, color="black", linestyle=":", label="largest step allowed, 1 ppm"))
 
 
 PLOTS = {"supply": supply_plot, "c0": negative_resistance_plot, "duty": duty_plot, "startup": startup_plot,
