@@ -5,7 +5,7 @@
 * at t_drive_on and low again at t_drive_off. The carry of the top bit turns seven
 * bits off and the top bit on together, the largest step of the pins' common mode.
 .param low_code=127 high_code=128
-.param t_up=0.3m t_down=1.5m t_drive_on=2.7m t_drive_off=3.9m t_end=5.1m edge=1n
+.param t_up=0.3m t_down=1.2m t_drive_on=2.1m t_drive_off=3.0m t_end=3.9m edge=1n
 .csparam t_end={t_end}
 .func code_bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 .func trim_level(k) {vdd*(1 - code_bit(low_code, k))}

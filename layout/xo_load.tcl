@@ -453,12 +453,12 @@ set yTap [expr {$yP + 0.865}]
 
 proc driver {xk bit} {
     global yRing yN yP ySource yTap line
-    set xa [expr {$xk + 0.95}]
+    set xa [expr {$xk + 1.15}]
     set xb [expr {$xk + 3.0}]
-    set xc [expr {$xk + 1.975}]
-    device inv_n$bit sky130_fd_pr__nfet_01v8 $xa $yN {w 0.42 l 0.15 topc 1 botc 0 viagb 100}
+    set xc [expr {$xk + 2.275}]
+    device inv_n$bit sky130_fd_pr__nfet_01v8 $xa $yN {w 0.42 l 0.5 topc 1 botc 0 viagb 100}
     device pull_down$bit sky130_fd_pr__nfet_01v8 $xb $yN {w 0.42 l 0.15 topc 1 botc 0 viagb 100}
-    device inv_p$bit sky130_fd_pr__pfet_01v8 $xa $yP {w 0.42 l 0.15 topc 0 botc 1 viagb 0 viagt 100}
+    device inv_p$bit sky130_fd_pr__pfet_01v8 $xa $yP {w 0.42 l 0.5 topc 0 botc 1 viagb 0 viagt 100}
     device pull_switch$bit sky130_fd_pr__pfet_01v8 $xb $yP {w 0.42 l 0.15 topc 0 botc 1 viagb 0 viagt 100}
     device pull_source$bit sky130_fd_pr__pfet_01v8 $xc $ySource {w 1 l 16 topc 1 botc 0 viagb 100} 90
 
@@ -469,9 +469,9 @@ proc driver {xk bit} {
     set yMid [expr {($nGate + $pGate) / 2}]
 
     # sources to the rings
-    rect m1 [expr {$xa - 0.335}] $yRing [expr {$xa - 0.105}] $nPad
+    rect m1 [expr {$xa - 0.51}] $yRing [expr {$xa - 0.28}] $nPad
     rect m1 [expr {$xb - 0.335}] $yRing [expr {$xb - 0.105}] $nPad
-    rect m1 [expr {$xa - 0.335}] $pPad [expr {$xa - 0.105}] $yTap
+    rect m1 [expr {$xa - 0.51}] $pPad [expr {$xa - 0.28}] $yTap
 
     # TRIM up from the bottom edge to both inverter gates
     set xt [expr {$xk + 0.35}]
@@ -482,7 +482,7 @@ proc driver {xk bit} {
     rect m1 [expr {$xt - 0.07}] [expr {$pGate - 0.115}] [expr {$xa + 0.145}] [expr {$pGate + 0.115}]
 
     # trim_b: inverter drains, the other two gates, up to its line
-    set xn [expr {$xa + 0.22}]
+    set xn [expr {$xa + 0.395}]
     via $xn $nPad 1 2
     via $xn $pPad 1 2
     rect m2 [expr {$xn - 0.1}] $nPad [expr {$xn + 0.1}] $line(tb$bit)
@@ -515,7 +515,7 @@ proc driver {xk bit} {
     rect m1 [expr {$xr - 0.115}] $yTap [expr {$xr + 0.115}] [expr {$ySource - 8.4}]
     set ys [expr {$ySource + 8.145}]
     rect m1 [expr {$xr - 0.115}] [expr {$ys - 0.115}] [expr {$xq + 0.3}] [expr {$ys + 0.115}]
-    set xv [expr {$xk + 0.7}]
+    set xv [expr {$xc - 1.275}]
     via $xv $ys 1 2
     rect m2 [expr {$xv - 0.1}] $ys [expr {$xv + 0.1}] $line(VDD)
     via $xv $line(VDD) 2 3

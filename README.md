@@ -35,7 +35,7 @@ The hard macro is xo32k, one GDS with its abstract LEF, and holds the five analo
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | XIN, XOUT | analog | crystal pins |
 | IREF | analog input | 20 nA reference current sourced into the pin |
-| EN | input | enable, high to run. EN is also the only reset of xo_ctrl, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.1 nA at ff_70C in the off bench of the results below, every leaf extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
+| EN | input | enable, high to run. EN is also the only reset of xo_ctrl, so the power-on reset must hold it low until VDD has settled and the brown-out reset must pull it low below its threshold, which lies below 1.62 V. Never tie EN high. With EN low the macro draws leakage only (at most 4.2 nA at ff_70C in the off bench of the results below, every leaf extracted), and the 20 nA of the reference is sunk to VSS, not switched off. |
 | CLK | output | 32.768 kHz clock from a sky130_fd_sc_hd__buf_2 |
 | TRIM[7:0] | input | load trim code from a register in the always-on domain, 155 for the nominal 12 pF a pin. A higher code adds load and lowers the frequency. It may change while the macro runs. |
 | DRIVE | input | high to double the regulator's boost, for crystals of high ESR or shunt capacitance at the nominal code. Low for normal use. |

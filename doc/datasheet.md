@@ -378,13 +378,13 @@ With EN low the macro draws leakage only. The off bench holds EN low for 1 ms fr
 
 | Corner | Supply current with EN low (nA) | Highest level of CLK (V) |
 |---|---|---|
-| tt | 0.11 | 4.7e-9 |
-| ss_0C | 0.066 | 3.3e-9 |
-| ff_70C | 4.1 | 3.6e-8 |
+| tt | 0.17 | 4.7e-9 |
+| ss_0C | 0.11 | 3.3e-9 |
+| ff_70C | 4.2 | 3.6e-8 |
 
 Note that this current leaves out the reference. With EN low, xo_bias pulls IREF to VSS through a switch, so the 20 nA that the system sources into IREF is sunk to VSS and not switched off. If those 20 nA matter in standby, the system must disable its reference along with EN.
 
-Source: the results table (gomquartzpierce, section Results), from `make check` at commit 9609d24, rows disabled_current and disabled_clock. Extracted xo_core and xo_reg.
+At code 155 the bank holds five bits on while EN is low, and its input inverters are long enough that they add no leakage that shows at ff_70C (see design failures). Source: `signoff sim signoff/xo32k.toml off` on the sources of the commit after 27de78d, rows disabled_current and disabled_clock, every leaf extracted. The results tables give the same rows from the last `make check`.
 
 ## Reference current
 

@@ -141,3 +141,11 @@ wrdata wrote time to 9 digits, 1 ns at 0.4 to 0.8 s, and the reference crystal's
 ## The core relaxes at the lowest code
 
 At code 0 the pins are 4.3 pF lighter than at the nominal code, and without the crystal the core relaxes at about 11 kHz with 0.35 V peak differential: 893% residual at ss_0C and 633% at tt. It is not fixed. Changes of Cs or Rb that stop it take the top code's negative resistance with the crystal under 350 kohm, and Rs alone does not stop it. core_stability_lowest stands in signoff/pending, and the design review (F20) lists the runs.
+
+## Leakage of the bank's input inverters with EN low
+
+The first CI run of the trim bank read 13.97 nA in the off bench at ff_70C, over the 10 nA of disabled_current (4.1 nA before the bank). With EN low the macro still holds its code, and in each bit that is on, the input inverter's pfet is off with the whole supply across it. At L = 0.15 um each of those pfets leaks 1.95 nA at ff_70C, five of them at code 155. The eight input inverters now have L = 0.5 um, and the off bench reads 4.20 nA at ff_70C (every leaf extracted).
+
+## Fault patch that shorted the pins
+
+The load_doubled fault was redrawn for the new xo_load by stacking a second pair of rows of fixed plates above the first. Its first version ran the metal4 ties of the top plates (VSS) through the metal4 strip on the pin at the top of the first pair, which shorted XIN and XOUT to VSS, so the patched xo_load could not be extracted and the fault was voided. The second pair now has ties of its own, joined to VSS down the outer edge.
