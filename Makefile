@@ -15,13 +15,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test results netlist layout layout-png venv negres stability steady duty powerup off startup-model squarer-tb crossings clean
 
-# every configuration is run, and the check fails at the end if any of them failed
+# Every configuration is run, all at once, because xo32k alone leaves cores idle
+# for its last minutes. Each one's output is printed whole once all have ended,
+# and the check fails if any of them failed.
 check: netlist layout $(VENV)/done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@echo "signoff/pending:"; cat signoff/pending; test -s signoff/pending || echo "(nothing pending)"
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		{ signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status)" = 0 || status=1; \
 		test ! -d build/signoff/$$name/spec || sh scripts/bench_times.sh build/signoff/$$name/spec; \
 	done; exit $$status
 

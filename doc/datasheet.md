@@ -384,7 +384,7 @@ With EN low the macro draws leakage only. The off bench holds EN low for 1 ms fr
 
 Note that this current leaves out the reference. With EN low, xo_bias pulls IREF to VSS through a switch, so the 20 nA that the system sources into IREF is sunk to VSS and not switched off. If those 20 nA matter in standby, the system must disable its reference along with EN.
 
-At code 155 the bank holds five bits on while EN is low, and its input inverters are long enough that they add no leakage that shows at ff_70C (see design failures). Source: `signoff sim signoff/xo32k.toml off` on the sources of the commit after 27de78d, rows disabled_current and disabled_clock, every leaf extracted. The results tables give the same rows from the last `make check`.
+At code 155 the bank holds five bits on while EN is low, and its input inverters are long enough that they add no leakage that shows at ff_70C (see design failures). Source: `signoff sim signoff/xo32k.toml off` on the sources of commit c37b8ad, rows disabled_current and disabled_clock, every leaf extracted. The results tables give the same rows from the last `make check`.
 
 ## Reference current
 
