@@ -364,7 +364,7 @@ leaf extracted, and from ``signoff run`` of xo_load and xo_reg, on the sources o
        twenty units, which takes the negative resistance with the crystal to about 125 kohm and the
        model's start-up to 90% to 2.1 to 2.4 s. Model runs that have not settled in 0.8 s are taken
        again for 4 s.
-     - fault load_doubled (startup_time)
+     - fault load_doubled (startup_time until the trim bank, then see F22)
    * - F16
      - With the flow's hold margin at 0.1 ns, the removal check from xo_ctrl's synchroniser to the
        count's reset pins kept only 0.098 ns of derated slack at the fast corner, because the flow
@@ -505,3 +505,14 @@ leaf extracted, and from ``signoff run`` of xo_load and xo_reg, on the sources o
        relaxes (F20). A regulator that holds the amplitude closer across the bank, or a core with
        more margin at both ends, is needed.
      - trim_range (pending)
+   * - F22
+     - With the trim bank drawn, CI on a clean clone took 1680 s, over its 25 minutes. The
+       load_doubled fault alone took 571 s, because the model's start-up at 23 pF a pin runs 264 to
+       408 s a corner on two cores.
+     - moderate
+     - load_doubled is now judged on negative_resistance_with_crystal, a transistor row that it takes
+       far under 350 kohm in seconds. The model's start-up still sees the fault: 1.85, 2.02 and 2.13 s
+       to 90% at tt, ss_0C and ff_70C against 1.5 s (``signoff sim signoff/xo32k.toml model`` on a
+       patched copy of commit 1e307d0, outside CI). make check also runs the configurations side by
+       side.
+     - fault load_doubled (negative_resistance_with_crystal); the CI log's run time
