@@ -425,7 +425,7 @@ leaf extracted, and from ``signoff run`` of xo_load and xo_reg, on the sources o
      - serious
      - The model is preset at 0.3 V and at 0.7 V and compared span for span with the steady bench's
        freq_low_ppm and freq_high_ppm at codes 0 and 255, run by the same bench at tt: 113.5 against
-       112.7 ppm (0.69%) and 85.0 against 85.1 ppm (0.13%).
+       112.9 ppm (0.51%) and 85.0 against 84.8 ppm (0.30%).
      - trim_agreement_low, trim_agreement_high
    * - R36
      - Doubling the whole reference puts 0.92 uA on the 0.3 V run and leaves a base that the regulator
@@ -445,8 +445,8 @@ leaf extracted, and from ``signoff run`` of xo_load and xo_reg, on the sources o
        draws nothing once its switch is on. Each switch gate rises through a 5 nA pb source onto an
        accumulation MOS capacitor, 4 pF on bit 7, so bit 7 takes about 365 us from 0.3 to 0.8 V on
        its gate and the pins' common mode moves 38 to 42 mV in the block's own run. The retrim bench
-       at ss_0C steps 127 to 128 and back and toggles DRIVE: one CLK edge in each of 164 cycles,
-       0.39 V at the end.
+       at ss_0C steps 127 to 128 and back and toggles DRIVE: one CLK edge in each of 125 cycles,
+       0.39 V at the end (make check at commit 9bac6c2).
      - retrim_edges_least, retrim_edges_most, retrim_amplitude
    * - R38
      - 255 unit plates a pin would add over 1000 extracted nodes, and large plates don't ratio with
@@ -485,7 +485,7 @@ leaf extracted, and from ``signoff run`` of xo_load and xo_reg, on the sources o
      - xo32k_macro rows at every corner
    * - F20
      - At code 0 the core relaxes without the crystal at about 11 kHz, 0.35 V peak differential:
-       residual 893% at ss_0C and 633% at tt (0.28% at ff_70C). At tt code 32 still decays, and with
+       residual 906% at ss_0C and 640% at tt (0.28% at ff_70C) in make check at commit 9bac6c2 (893% and 633% before the input inverters were lengthened). At tt code 32 still decays, and with
        the reference 20% high it relaxes too.
      - serious
      - Open. Six changes were run on the extracted leaves at ss_0C, code 0. Cs 50% larger (922%),

@@ -56,30 +56,30 @@ The frequency error is the end farther from zero of two 100-cycle runs that brac
 
 <!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
 
-From `make check` (`signoff run` on every configuration in signoff/) at commit 54250b4, written on 2026-12-23. Extraction is capacitance only. In xo32k every leaf is its extracted layout and the nets between the blocks carry estimated wire loads, while xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+From `make check` (`signoff run` on every configuration in signoff/) at commit 9bac6c2, written on 2026-12-23. Extraction is capacitance only. In xo32k every leaf is its extracted layout and the nets between the blocks carry estimated wire loads, while xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
 
-**xo32k** (verdict PASS, every leaf extracted, estimated wire loads between the blocks)
+**xo32k** (verdict OPEN, every leaf extracted, estimated wire loads between the blocks)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| clock_typical | -100 to 100 ppm | -23.09 |  |  | pass |
-| clock | -100 to 100 ppm | -23.09 | -37.45 | 39.82 | pass |
-| supply_current | at most 0.8 uA | 0.4536 |  |  | pass |
-| negative_resistance | at least 350 kohm | 1464 | 1064 | 2032 | pass |
-| negative_resistance_with_crystal | at least 350 kohm | 662.8 | 568.7 | 684 | pass |
-| amplitude_grows | at least 0 % | 0.8358 | 0.6946 | 0.8492 | pass |
-| amplitude_decays | at least 0 % | 0.4896 | 0.5095 | 0.4936 | pass |
-| drive_power | at most 0.1 uW | 0.05008 | 0.06074 | 0.04076 | pass |
-| duty_cycle | 40 to 60 % | 50.68 | 50.86 | 50.45 | pass |
-| duty_cycle_mismatch | 40 to 60 % | 47.39 to 53.06 (30 samples) |  |  | pass |
-| startup_time | at most 1.5 s | 0.3313 | 0.3899 | 0.3134 | pass |
-| startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass |
-| model_agreement | at most 10 % | 1.31 |  |  | pass |
-| core_stability | at most 10 % | 8.081e-05 | 7.928e-07 | 0.00802 | pass |
-| common_mode_stability | at most 25 % | 0.9463 | 0.9196 | 1.055 | pass |
-| power_up_start | at least 1 % | 12.38 | 11.36 | 12.63 | pass |
-| supply_current_stretch | at most 0.5 uA | 0.4536 |  |  | stretch, gates nothing |
-| supply_shift | at most 2 ppm | 0.03002 | 0.9586 | 0.8949 | stretch, gates nothing |
+| clock_typical | -100 to 100 ppm | -23.33 |  |  | pass |
+| clock | -100 to 100 ppm | -23.33 | -37.58 | 39.44 | pass |
+| supply_current | at most 0.8 uA | 0.4535 |  |  | pass |
+| negative_resistance | at least 350 kohm | 1464 | 1063 | 2025 | pass |
+| negative_resistance_with_crystal | at least 350 kohm | 662.4 | 568.1 | 679.7 | pass |
+| amplitude_grows | at least 0 % | 0.8365 | 0.6964 | 0.8482 | pass |
+| amplitude_decays | at least 0 % | 0.4862 | 0.5074 | 0.4929 | pass |
+| drive_power | at most 0.1 uW | 0.05012 | 0.06083 | 0.04079 | pass |
+| duty_cycle | 40 to 60 % | 50.64 | 50.88 | 50.39 | pass |
+| duty_cycle_mismatch | 40 to 60 % | 48.18 to 53.57 (30 samples) |  |  | pass |
+| startup_time | at most 1.5 s | 0.3313 | 0.3903 | 0.3143 | pass |
+| startup_settling | at most 5 % | 5 | 5 | 5 | pass |
+| model_agreement | at most 10 % | 1.244 |  |  | pass |
+| core_stability | at most 10 % | 5.231e-05 | 3.181e-05 | 0.007717 | pass |
+| common_mode_stability | at most 25 % | 0.988 | 0.9351 | 1.111 | pass |
+| power_up_start | at least 1 % | 12.38 | 11.36 | 12.62 | pass |
+| supply_current_stretch | at most 0.5 uA | 0.4535 |  |  | stretch, gates nothing |
+| supply_shift | at most 2 ppm | 0.4037 | 0.1914 | 0.2355 | stretch, gates nothing |
 | logic_bench | at most 0 | 0 |  |  | pass |
 | logic_reset | at most 0 | 0 |  |  | pass |
 | logic_routed | at most 0 | 0 |  |  | pass |
@@ -87,22 +87,39 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 | logic_hold_slow | at least 0 ns | 0.9559 |  |  | pass |
 | logic_setup_fast | at least 0 ns | 2.441e+04 |  |  | pass |
 | logic_hold_fast | at least 0 ns | 0.2949 |  |  | pass |
-| disabled_current | at most 10 nA | 0.1178 | 0.07041 | 4.118 | pass |
+| disabled_current | at most 10 nA | 0.1657 | 0.1096 | 4.199 | pass |
 | disabled_clock | -0.1 to 0.18 V | 4.658e-09 | 3.254e-09 | 3.589e-08 | pass |
-| amplitude_grows_mismatch | at least 0 % | 0.633 to 0.8763 (10 samples) |  |  | pass |
-| amplitude_decays_mismatch | at least 0 % | 0.4458 to 0.5316 (10 samples) |  |  | pass |
-| core_stability_reference | at most 10 % | 8.973e-05 (iref_na=16), 7.309e-05 (iref_na=24) | 1.683e-06 (iref_na=16), 1.017e-06 (iref_na=24) | 0.008904 (iref_na=16), 0.007391 (iref_na=24) | pass |
-| negative_resistance_with_crystal_reference | at least 350 kohm | 529.6 (iref_na=16), 791.4 (iref_na=24) | 456.2 (iref_na=16), 679.1 (iref_na=24) | 549.7 (iref_na=16), 804.8 (iref_na=24) | pass |
+| amplitude_grows_mismatch | at least 0 % | 0.6675 to 1.022 (10 samples) |  |  | pass |
+| amplitude_decays_mismatch | at least 0 % | 0.437 to 0.5367 (10 samples) |  |  | pass |
+| core_stability_reference | at most 10 % | 5.838e-05 (iref_na=16), 4.593e-05 (iref_na=24) | 3.611e-05 (iref_na=16), 2.905e-05 (iref_na=24) | 0.008554 (iref_na=16), 0.007095 (iref_na=24) | pass |
+| negative_resistance_with_crystal_reference | at least 350 kohm | 529.3 (iref_na=16), 790.9 (iref_na=24) | 455.7 (iref_na=16), 678.3 (iref_na=24) | 547.4 (iref_na=16), 799 (iref_na=24) | pass |
+| trim_step | at most 1 ppm | 0.6283 | 0.603 | 0.9222 | pass |
+| trim_step_least | at least 0 ppm | 0.162 | 0.05158 | 0.163 | pass |
+| trim_range | at least 80 ppm | 81.02 | 76.23 | 86.46 | pending |
+| trim_agreement_low | at most 5 % | 0.5061 |  |  | pass |
+| trim_agreement_high | at most 5 % | 0.2971 |  |  | pass |
+| negative_resistance_with_crystal_top | at least 350 kohm | 409.7 (drive=0 trim=255), 523.2 (drive=1 trim=255) | 366.3 (drive=0 trim=255), 488.3 (drive=1 trim=255) | 403 (drive=0 trim=255), 463.6 (drive=1 trim=255) | pass |
+| negative_resistance_with_crystal_drive | at least 700 kohm | 987 (drive=1) | 844.9 (drive=1) | 947.1 (drive=1) | pass |
+| core_stability_lowest | at most 10 % | 639.9 (trim=0) | 905.5 (trim=0) | 0.2776 (trim=0) | pending |
+| amplitude_grows_trim | at least 0 % | 1.776 (trim=0), 0.5149 (trim=255) | 1.667 (trim=0), 0.3832 (trim=255) | 1.666 (trim=0), 0.5593 (trim=255) | pass |
+| amplitude_decays_trim | at least 0 % | 0.343 (trim=0), 0.5336 (trim=255) | 0.3669 (trim=0), 0.5538 (trim=255) | 0.3692 (trim=0), 0.5321 (trim=255) | pass |
+| amplitude_grows_drive | at least 0 % | 1.203 (drive=1) | 1.178 (drive=1) | 1.072 (drive=1) | pass |
+| amplitude_decays_drive | at least 0 % | 0.445 (drive=1) | 0.4817 (drive=1) | 0.4362 (drive=1) | pass |
+| drive_power_top | at most 0.1 uW | 0.06708 (trim=255) | 0.08207 (trim=255) | 0.0541 (trim=255) | stretch, gates nothing |
+| supply_current_drive | at most 0.8 uA | 0.6024 (drive=1) |  |  | pass |
+| retrim_edges_least | at least 1 |  | 1 |  | pass |
+| retrim_edges_most | at most 1 |  | 1 |  | pass |
+| retrim_amplitude | 0.3 to 0.7 V |  | 0.3918 |  | pass |
 
 **xo32k_macro** (verdict PASS, the whole macro extracted as one layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| negative_resistance_with_crystal | at least 350 kohm | 663.6 | 568.7 | 685.2 | pass |
-| amplitude_grows | at least 0 % | 0.8372 | 0.6954 | 0.8549 | pass |
-| amplitude_decays | at least 0 % | 0.4901 | 0.509 | 0.4925 | pass |
-| clock | -100 to 100 ppm | -22.97 | -37.4 | 39.86 | pass |
-| supply_current | at most 0.8 uA | 0.454 |  |  | pass |
+| negative_resistance_with_crystal | at least 350 kohm | 663.1 | 568.6 | 680.6 | pass |
+| amplitude_grows | at least 0 % | 0.8317 | 0.6974 | 0.8457 | pass |
+| amplitude_decays | at least 0 % | 0.4841 | 0.5077 | 0.4908 | pass |
+| clock | -100 to 100 ppm | -23.33 | -37.52 | 39.55 | pass |
+| supply_current | at most 0.8 uA | 0.4547 |  |  | pass |
 
 **xo_bias** (verdict PASS, extracted layout)
 
@@ -114,7 +131,7 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| core_impedance | at least 350 kohm | 1573 | 1158 | 2215 | pass |
+| core_impedance | at least 350 kohm | 1636 | 1197 | 2330 | pass |
 
 **xo_load** (verdict PASS, extracted layout)
 
@@ -122,13 +139,16 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 |---|---|---|---|---|---|
 | pin_capacitance_xin | 11.64 to 12.36 pF | 12 |  |  | pass |
 | pin_capacitance_xout | 11.64 to 12.36 pF | 12 |  |  | pass |
-| pin_balance | -0.5 to 0.5 % | 0 | 0 | 0 | pass |
+| pin_balance | -0.5 to 0.5 % | 0.003778 | 0.003403 | 0.004186 | pass |
+| bank_step_least | at least 0 fF | 20.05 | 6.619 | 16.43 | pass |
+| bank_carry_mismatch | at least 0 fF | 28.62 to 29.76 (10 samples) |  |  | pass |
 
 **xo_reg** (verdict PASS, extracted layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|
-| half_boost_amplitude | 0.3 to 0.7 V | 0.402 | 0.4478 | 0.3666 | pass |
+| half_boost_amplitude | 0.3 to 0.7 V | 0.402 (drive=0), 0.4021 (drive=1) | 0.4478 (drive=0), 0.4476 (drive=1) | 0.3666 (drive=0), 0.3675 (drive=1) | pass |
+| drive_boost_ratio | 1.8 to 2.2 | 1.985 | 1.986 | 1.981 | pass |
 
 **xo_squarer** (verdict PASS, extracted layout)
 
@@ -141,11 +161,11 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 
 | Row | tt macro | tt estimate | ss_0C macro | ss_0C estimate | ff_70C macro | ff_70C estimate |
 |---|---|---|---|---|---|---|
-| negative_resistance_with_crystal | 663.6 | 662.8 | 568.7 | 568.7 | 685.2 | 684 |
-| amplitude_grows | 0.8372 | 0.8358 | 0.6954 | 0.6946 | 0.8549 | 0.8492 |
-| amplitude_decays | 0.4901 | 0.4896 | 0.509 | 0.5095 | 0.4925 | 0.4936 |
-| clock | -22.97 | -23.09 | -37.4 | -37.45 | 39.86 | 39.82 |
-| supply_current | 0.454 | 0.4536 |  |  |  |  |
+| negative_resistance_with_crystal | 663.1 | 662.4 | 568.6 | 568.1 | 680.6 | 679.7 |
+| amplitude_grows | 0.8317 | 0.8365 | 0.6974 | 0.6964 | 0.8457 | 0.8482 |
+| amplitude_decays | 0.4841 | 0.4862 | 0.5077 | 0.5074 | 0.4908 | 0.4929 |
+| clock | -23.33 | -23.33 | -37.52 | -37.58 | 39.55 | 39.44 |
+| supply_current | 0.4547 | 0.4535 |  |  |  |  |
 
 <!-- results end -->
 
@@ -158,7 +178,7 @@ make steady     # the main job: the steady bench at typical (CORNER=ss_0C or ff_
 make check      # the measurement tests, then the whole sign-off
 ```
 
-`make steady` runs the nominal case alone and prints its figures. On a clean clone at commit c37af55 it took 119 s of wall time with an empty HOME. The bench itself runs on one core and took 88 s of that in a separate run (`signoff sim signoff/xo32k.toml steady --corner tt --samples 0`), so the virtual environment, the netlists and the layouts take about 30 s. `make steady SAMPLES=10` adds the ten fixed-seed mismatch samples of the steady rows, eleven runs in all.
+`make steady` runs the nominal case alone and prints its figures. On a clean clone at commit c37af55 it took 119 s of wall time with an empty HOME. The bench itself runs on one core and took 88 s of that in a separate run (`signoff sim signoff/xo32k.toml steady --corner tt --samples 0`), so the virtual environment, the netlists and the layouts take about 30 s. `make steady SAMPLES=10` adds the ten fixed-seed mismatch samples of the steady rows, eleven runs in all. With the trim bank drawn, the steady bench takes 160 to 255 s a run in `make check`, and the whole of `.ci/run` took 1206 s (20.1 minutes) on eight cores on a clean clone with an empty HOME at commit 9bac6c2, with every configuration run side by side.
 
 `make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws the five leaves and the macro into build/layout (the macro's GDS and its abstract LEF, build/layout/xo32k.lef), and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
 

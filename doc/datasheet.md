@@ -99,30 +99,30 @@ Every row of the specification, the locked rows and the project's own rows, with
 
 <!-- results begin: written by scripts/results.py from the last signoff run, not by hand -->
 
-From `make check` (`signoff run` on every configuration in signoff/) at commit 54250b4, written on 2026-12-23. Extraction is capacitance only. In xo32k every leaf is its extracted layout and the nets between the blocks carry estimated wire loads, while xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
+From `make check` (`signoff run` on every configuration in signoff/) at commit 9bac6c2, written on 2026-12-23. Extraction is capacitance only. In xo32k every leaf is its extracted layout and the nets between the blocks carry estimated wire loads, while xo32k_macro is the drawn macro extracted as one, wiring and all. An empty cell is a row that is not run at that corner, and a pending row is on signoff/pending.
 
-**xo32k** (verdict PASS, every leaf extracted, estimated wire loads between the blocks)
+**xo32k** (verdict OPEN, every leaf extracted, estimated wire loads between the blocks)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
-| clock_typical | -100 to 100 ppm | -23.09 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| clock | -100 to 100 ppm | -23.09 | -37.45 | 39.82 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| supply_current | at most 0.8 uA | 0.4536 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| negative_resistance | at least 350 kohm | 1464 | 1064 | 2032 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| negative_resistance_with_crystal | at least 350 kohm | 662.8 | 568.7 | 684 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| amplitude_grows | at least 0 % | 0.8358 | 0.6946 | 0.8492 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| amplitude_decays | at least 0 % | 0.4896 | 0.5095 | 0.4936 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| drive_power | at most 0.1 uW | 0.05008 | 0.06074 | 0.04076 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| duty_cycle | 40 to 60 % | 50.68 | 50.86 | 50.45 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| duty_cycle_mismatch | 40 to 60 % | 47.39 to 53.06 (30 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| startup_time | at most 1.5 s | 0.3313 | 0.3899 | 0.3134 | pass | model, fitted to block simulations of the extracted leaves |
-| startup_settling | at most 5 % | 4.999 | 5 | 4.999 | pass | model, fitted to block simulations of the extracted leaves |
-| model_agreement | at most 10 % | 1.31 |  |  | pass | model, fitted to block simulations of the extracted leaves |
-| core_stability | at most 10 % | 8.081e-05 | 7.928e-07 | 0.00802 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| common_mode_stability | at most 25 % | 0.9463 | 0.9196 | 1.055 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| power_up_start | at least 1 % | 12.38 | 11.36 | 12.63 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| supply_current_stretch | at most 0.5 uA | 0.4536 |  |  | stretch, gates nothing | transistors, every leaf extracted, estimated wire loads between the blocks |
-| supply_shift | at most 2 ppm | 0.03002 | 0.9586 | 0.8949 | stretch, gates nothing | model, fitted to block simulations of the extracted leaves |
+| clock_typical | -100 to 100 ppm | -23.33 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| clock | -100 to 100 ppm | -23.33 | -37.58 | 39.44 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_current | at most 0.8 uA | 0.4535 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance | at least 350 kohm | 1464 | 1063 | 2025 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance_with_crystal | at least 350 kohm | 662.4 | 568.1 | 679.7 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_grows | at least 0 % | 0.8365 | 0.6964 | 0.8482 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_decays | at least 0 % | 0.4862 | 0.5074 | 0.4929 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| drive_power | at most 0.1 uW | 0.05012 | 0.06083 | 0.04079 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| duty_cycle | 40 to 60 % | 50.64 | 50.88 | 50.39 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| duty_cycle_mismatch | 40 to 60 % | 48.18 to 53.57 (30 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| startup_time | at most 1.5 s | 0.3313 | 0.3903 | 0.3143 | pass | model, fitted to block simulations of the extracted leaves |
+| startup_settling | at most 5 % | 5 | 5 | 5 | pass | model, fitted to block simulations of the extracted leaves |
+| model_agreement | at most 10 % | 1.244 |  |  | pass | model, fitted to block simulations of the extracted leaves |
+| core_stability | at most 10 % | 5.231e-05 | 3.181e-05 | 0.007717 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| common_mode_stability | at most 25 % | 0.988 | 0.9351 | 1.111 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| power_up_start | at least 1 % | 12.38 | 11.36 | 12.62 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_current_stretch | at most 0.5 uA | 0.4535 |  |  | stretch, gates nothing | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_shift | at most 2 ppm | 0.4037 | 0.1914 | 0.2355 | stretch, gates nothing | model, fitted to block simulations of the extracted leaves |
 | logic_bench | at most 0 | 0 |  |  | pass | RTL, and a yosys netlist of the kit's cells, in Icarus |
 | logic_reset | at most 0 | 0 |  |  | pass | RTL, and a yosys netlist of the kit's cells, in Icarus |
 | logic_routed | at most 0 | 0 |  |  | pass | routed layout, OpenSTA |
@@ -130,22 +130,39 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 | logic_hold_slow | at least 0 ns | 0.9559 |  |  | pass | routed layout, OpenSTA |
 | logic_setup_fast | at least 0 ns | 2.441e+04 |  |  | pass | routed layout, OpenSTA |
 | logic_hold_fast | at least 0 ns | 0.2949 |  |  | pass | routed layout, OpenSTA |
-| disabled_current | at most 10 nA | 0.1178 | 0.07041 | 4.118 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| disabled_current | at most 10 nA | 0.1657 | 0.1096 | 4.199 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
 | disabled_clock | -0.1 to 0.18 V | 4.658e-09 | 3.254e-09 | 3.589e-08 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| amplitude_grows_mismatch | at least 0 % | 0.633 to 0.8763 (10 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| amplitude_decays_mismatch | at least 0 % | 0.4458 to 0.5316 (10 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| core_stability_reference | at most 10 % | 8.973e-05 (iref_na=16), 7.309e-05 (iref_na=24) | 1.683e-06 (iref_na=16), 1.017e-06 (iref_na=24) | 0.008904 (iref_na=16), 0.007391 (iref_na=24) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
-| negative_resistance_with_crystal_reference | at least 350 kohm | 529.6 (iref_na=16), 791.4 (iref_na=24) | 456.2 (iref_na=16), 679.1 (iref_na=24) | 549.7 (iref_na=16), 804.8 (iref_na=24) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_grows_mismatch | at least 0 % | 0.6675 to 1.022 (10 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_decays_mismatch | at least 0 % | 0.437 to 0.5367 (10 samples) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| core_stability_reference | at most 10 % | 5.838e-05 (iref_na=16), 4.593e-05 (iref_na=24) | 3.611e-05 (iref_na=16), 2.905e-05 (iref_na=24) | 0.008554 (iref_na=16), 0.007095 (iref_na=24) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance_with_crystal_reference | at least 350 kohm | 529.3 (iref_na=16), 790.9 (iref_na=24) | 455.7 (iref_na=16), 678.3 (iref_na=24) | 547.4 (iref_na=16), 799 (iref_na=24) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| trim_step | at most 1 ppm | 0.6283 | 0.603 | 0.9222 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| trim_step_least | at least 0 ppm | 0.162 | 0.05158 | 0.163 | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| trim_range | at least 80 ppm | 81.02 | 76.23 | 86.46 | pending | transistors, every leaf extracted, estimated wire loads between the blocks |
+| trim_agreement_low | at most 5 % | 0.5061 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| trim_agreement_high | at most 5 % | 0.2971 |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance_with_crystal_top | at least 350 kohm | 409.7 (drive=0 trim=255), 523.2 (drive=1 trim=255) | 366.3 (drive=0 trim=255), 488.3 (drive=1 trim=255) | 403 (drive=0 trim=255), 463.6 (drive=1 trim=255) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| negative_resistance_with_crystal_drive | at least 700 kohm | 987 (drive=1) | 844.9 (drive=1) | 947.1 (drive=1) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| core_stability_lowest | at most 10 % | 639.9 (trim=0) | 905.5 (trim=0) | 0.2776 (trim=0) | pending | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_grows_trim | at least 0 % | 1.776 (trim=0), 0.5149 (trim=255) | 1.667 (trim=0), 0.3832 (trim=255) | 1.666 (trim=0), 0.5593 (trim=255) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_decays_trim | at least 0 % | 0.343 (trim=0), 0.5336 (trim=255) | 0.3669 (trim=0), 0.5538 (trim=255) | 0.3692 (trim=0), 0.5321 (trim=255) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_grows_drive | at least 0 % | 1.203 (drive=1) | 1.178 (drive=1) | 1.072 (drive=1) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| amplitude_decays_drive | at least 0 % | 0.445 (drive=1) | 0.4817 (drive=1) | 0.4362 (drive=1) | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| drive_power_top | at most 0.1 uW | 0.06708 (trim=255) | 0.08207 (trim=255) | 0.0541 (trim=255) | stretch, gates nothing | transistors, every leaf extracted, estimated wire loads between the blocks |
+| supply_current_drive | at most 0.8 uA | 0.6024 (drive=1) |  |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| retrim_edges_least | at least 1 |  | 1 |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| retrim_edges_most | at most 1 |  | 1 |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
+| retrim_amplitude | 0.3 to 0.7 V |  | 0.3918 |  | pass | transistors, every leaf extracted, estimated wire loads between the blocks |
 
 **xo32k_macro** (verdict PASS, the whole macro extracted as one layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
-| negative_resistance_with_crystal | at least 350 kohm | 663.6 | 568.7 | 685.2 | pass | transistors, the whole macro extracted as one layout |
-| amplitude_grows | at least 0 % | 0.8372 | 0.6954 | 0.8549 | pass | transistors, the whole macro extracted as one layout |
-| amplitude_decays | at least 0 % | 0.4901 | 0.509 | 0.4925 | pass | transistors, the whole macro extracted as one layout |
-| clock | -100 to 100 ppm | -22.97 | -37.4 | 39.86 | pass | transistors, the whole macro extracted as one layout |
-| supply_current | at most 0.8 uA | 0.454 |  |  | pass | transistors, the whole macro extracted as one layout |
+| negative_resistance_with_crystal | at least 350 kohm | 663.1 | 568.6 | 680.6 | pass | transistors, the whole macro extracted as one layout |
+| amplitude_grows | at least 0 % | 0.8317 | 0.6974 | 0.8457 | pass | transistors, the whole macro extracted as one layout |
+| amplitude_decays | at least 0 % | 0.4841 | 0.5077 | 0.4908 | pass | transistors, the whole macro extracted as one layout |
+| clock | -100 to 100 ppm | -23.33 | -37.52 | 39.55 | pass | transistors, the whole macro extracted as one layout |
+| supply_current | at most 0.8 uA | 0.4547 |  |  | pass | transistors, the whole macro extracted as one layout |
 
 **xo_bias** (verdict PASS, extracted layout)
 
@@ -157,7 +174,7 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
-| core_impedance | at least 350 kohm | 1573 | 1158 | 2215 | pass | transistors, extracted layout |
+| core_impedance | at least 350 kohm | 1636 | 1197 | 2330 | pass | transistors, extracted layout |
 
 **xo_load** (verdict PASS, extracted layout)
 
@@ -165,13 +182,16 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 |---|---|---|---|---|---|---|
 | pin_capacitance_xin | 11.64 to 12.36 pF | 12 |  |  | pass | transistors, extracted layout |
 | pin_capacitance_xout | 11.64 to 12.36 pF | 12 |  |  | pass | transistors, extracted layout |
-| pin_balance | -0.5 to 0.5 % | 0 | 0 | 0 | pass | transistors, extracted layout |
+| pin_balance | -0.5 to 0.5 % | 0.003778 | 0.003403 | 0.004186 | pass | transistors, extracted layout |
+| bank_step_least | at least 0 fF | 20.05 | 6.619 | 16.43 | pass | transistors, extracted layout |
+| bank_carry_mismatch | at least 0 fF | 28.62 to 29.76 (10 samples) |  |  | pass | transistors, extracted layout |
 
 **xo_reg** (verdict PASS, extracted layout)
 
 | Row | Limit | tt | ss_0C | ff_70C | Status | Source |
 |---|---|---|---|---|---|---|
-| half_boost_amplitude | 0.3 to 0.7 V | 0.402 | 0.4478 | 0.3666 | pass | transistors, extracted layout |
+| half_boost_amplitude | 0.3 to 0.7 V | 0.402 (drive=0), 0.4021 (drive=1) | 0.4478 (drive=0), 0.4476 (drive=1) | 0.3666 (drive=0), 0.3675 (drive=1) | pass | transistors, extracted layout |
+| drive_boost_ratio | 1.8 to 2.2 | 1.985 | 1.986 | 1.981 | pass | transistors, extracted layout |
 
 **xo_squarer** (verdict PASS, extracted layout)
 
@@ -184,11 +204,11 @@ From `make check` (`signoff run` on every configuration in signoff/) at commit 5
 
 | Row | tt macro | tt estimate | ss_0C macro | ss_0C estimate | ff_70C macro | ff_70C estimate |
 |---|---|---|---|---|---|---|
-| negative_resistance_with_crystal | 663.6 | 662.8 | 568.7 | 568.7 | 685.2 | 684 |
-| amplitude_grows | 0.8372 | 0.8358 | 0.6954 | 0.6946 | 0.8549 | 0.8492 |
-| amplitude_decays | 0.4901 | 0.4896 | 0.509 | 0.5095 | 0.4925 | 0.4936 |
-| clock | -22.97 | -23.09 | -37.4 | -37.45 | 39.86 | 39.82 |
-| supply_current | 0.454 | 0.4536 |  |  |  |  |
+| negative_resistance_with_crystal | 663.1 | 662.4 | 568.6 | 568.1 | 680.6 | 679.7 |
+| amplitude_grows | 0.8317 | 0.8365 | 0.6974 | 0.6964 | 0.8457 | 0.8482 |
+| amplitude_decays | 0.4841 | 0.4862 | 0.5077 | 0.5074 | 0.4908 | 0.4929 |
+| clock | -23.33 | -23.33 | -37.52 | -37.58 | 39.55 | 39.44 |
+| supply_current | 0.4547 | 0.4535 |  |  |  |  |
 
 <!-- results end -->
 
@@ -340,13 +360,13 @@ The trim bench fits the Verilog-A model at each corner, takes the bank's capacit
 
 ![Step against TRIM at tt, ss_0C and ff_70C](trim_step.png)
 
-The steps are largest near the bottom of the bank, where the crystal pulls most, and at the carry into the segments (code 15 to 16 and its multiples), where the units and the segments differ most over the MIM corners. The span misses its 80 ppm at ss_0C. The settled amplitude falls from 0.55 V at code 0 to 0.39 V at code 255 there, and the frequency falls with amplitude, which takes about 8 ppm off the span (design review F21). The model's span agrees with the transistors' at tt, span for span with both held at the same amplitude: 113.5 against 112.7 ppm at 0.3 V (0.7%) and 85.0 against 85.1 ppm at 0.7 V (0.1%).
+The steps are largest near the bottom of the bank, where the crystal pulls most, and at the carry into the segments (code 15 to 16 and its multiples), where the units and the segments differ most over the MIM corners. The span misses its 80 ppm at ss_0C. The settled amplitude falls from 0.55 V at code 0 to 0.39 V at code 255 there, and the frequency falls with amplitude, which takes about 8 ppm off the span (design review F21). The model's span agrees with the transistors' at tt, span for span with both held at the same amplitude: 113.5 against 112.9 ppm at 0.3 V (0.5%) and 85.0 against 84.8 ppm at 0.7 V (0.3%), in `make check` at commit 9bac6c2.
 
 Source: `make trim-record` at commit 557077f, which runs `signoff sim signoff/xo32k.toml trim --samples 0 -j 3 --out build/trim_record/run`. Model fitted to every leaf extracted, bank from extracted xo_load, transistors for the agreement. xo_load's figures are from `signoff run signoff/xo_load.toml` on the same sources.
 
 ### Codes to use
 
-**Codes 0 to 63 must not be used.** With the pins that light, the core relaxes at about 11 kHz without the crystal at tt and ss_0C (core_stability_lowest, pending, design review F20). At code 64 the stability bench decays at every corner with the reference at 16, 20 and 24 nA (`signoff sim signoff/xo32k.toml stability --at trim=64`, every leaf extracted), as it does at the nominal code, and heavier codes stand further from the relaxation. That leaves 52.3, 49.1 and 55.9 ppm of range at tt, ss_0C and ff_70C.
+**Codes 0 to 63 must not be used.** With the pins that light, the core relaxes at about 11 kHz without the crystal at tt and ss_0C (core_stability_lowest, 640% at tt and 906% at ss_0C, pending, design review F20). At code 64 the stability bench decays at every corner with the reference at 16, 20 and 24 nA (`signoff sim signoff/xo32k.toml stability --at trim=64`, every leaf extracted), as it does at the nominal code, and heavier codes stand further from the relaxation. That leaves 52.3, 49.1 and 55.9 ppm of range at tt, ss_0C and ff_70C.
 
 For a crystal cut for 6 pF on the bench's 1 pF of pad a pin, the frequency error is zero near code 102 at tt, 49 at ss_0C and 175 at ff_70C. Board capacitance lowers the frequency by about 13 ppm for each pF on both pins, which takes about 30 codes off near code 100. With codes below 64 excluded, such a crystal can be brought to zero at tt on up to about 2 pF a pin of pad and board, and not at ss_0C. A crystal cut for a higher load runs lower and needs a higher code.
 
@@ -358,7 +378,7 @@ For a crystal cut for 6 pF on the bench's 1 pF of pad a pin, the frequency error
 4. Write the new code, wait at least 0.1 s for the bank and the amplitude to settle, and measure again. One more step of a few codes is usually enough, because the steps are 0.05 to 0.92 ppm.
 5. Store the code in the always-on domain's non-volatile copy, so that it is written before EN rises at every power-up.
 
-The code can be written while the macro runs. The retrim bench at ss_0C steps the code from 127 to 128 and back while the macro oscillates at its settled amplitude, the largest common-mode step of the bank, then toggles DRIVE: CLK gives exactly one rising edge in each of 164 cycles, the pins' common mode dips by 25 mV at most, and the amplitude ends at 0.39 V (`signoff sim signoff/xo32k.toml retrim`, every leaf extracted).
+The code can be written while the macro runs. The retrim bench at ss_0C steps the code from 127 to 128 and back while the macro oscillates at its settled amplitude, the largest common-mode step of the bank, then toggles DRIVE: CLK gives exactly one rising edge in each of 125 cycles and the amplitude ends at 0.39 V (`make check` at commit 9bac6c2, every leaf extracted). In an earlier run of the same bench with 1.2 ms between the writes, the pins' common mode dipped by 25 mV at most.
 
 ### Drive mode
 

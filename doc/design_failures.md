@@ -140,7 +140,7 @@ wrdata wrote time to 9 digits, 1 ns at 0.4 to 0.8 s, and the reference crystal's
 
 ## The core relaxes at the lowest code
 
-At code 0 the pins are 4.3 pF lighter than at the nominal code, and without the crystal the core relaxes at about 11 kHz with 0.35 V peak differential: 893% residual at ss_0C and 633% at tt. It is not fixed. Changes of Cs or Rb that stop it take the top code's negative resistance with the crystal under 350 kohm, and Rs alone does not stop it. core_stability_lowest stands in signoff/pending, and the design review (F20) lists the runs.
+At code 0 the pins are 4.3 pF lighter than at the nominal code, and without the crystal the core relaxes at about 11 kHz with 0.35 V peak differential: 906% residual at ss_0C and 640% at tt in make check at commit 9bac6c2. It is not fixed. Changes of Cs or Rb that stop it take the top code's negative resistance with the crystal under 350 kohm, and Rs alone does not stop it. core_stability_lowest stands in signoff/pending, and the design review (F20) lists the runs.
 
 ## Leakage of the bank's input inverters with EN low
 
