@@ -178,7 +178,7 @@ make steady     # the main job: the steady bench at typical (CORNER=ss_0C or ff_
 make check      # the measurement tests, then the whole sign-off
 ```
 
-`make steady` runs the nominal case alone and prints its figures. On a clean clone at commit c37af55 it took 119 s of wall time with an empty HOME. The bench itself runs on one core and took 88 s of that in a separate run (`signoff sim signoff/xo32k.toml steady --corner tt --samples 0`), so the virtual environment, the netlists and the layouts take about 30 s. `make steady SAMPLES=10` adds the ten fixed-seed mismatch samples of the steady rows, eleven runs in all. With the trim bank drawn, the steady bench takes 160 to 255 s a run in `make check`, and the whole of `.ci/run` took 1206 s (20.1 minutes) on eight cores on a clean clone with an empty HOME at commit 9bac6c2, with every configuration run side by side.
+`make steady` runs the nominal case alone and prints its figures. On a clean clone at commit c37af55 it took 119 s of wall time with an empty HOME. The bench itself runs on one core and took 88 s of that in a separate run (`signoff sim signoff/xo32k.toml steady --corner tt --samples 0`), so the virtual environment, the netlists and the layouts take about 30 s. `make steady SAMPLES=10` adds the ten fixed-seed mismatch samples of the steady rows, eleven runs in all. With the trim bank drawn, the steady bench takes 169 to 268 s a run in `make check`, and the whole of `.ci/run` took 1206 s (20.1 minutes) on eight cores on a clean clone with an empty HOME at commit 9bac6c2, with every configuration run side by side.
 
 `make negres`, `make stability`, `make duty`, `make powerup` and `make off` run the other benches at one corner, and `make startup-model` runs the model bench (block simulations, fit and the Verilog-A macro from enable to its settled amplitude). `make logic` and `make flow` run xo_ctrl's logic bench in Icarus and its OpenROAD flow. `make layout` draws the five leaves and the macro into build/layout (the macro's GDS and its abstract LEF, build/layout/xo32k.lef), and `make layout-png` redraws their pictures in doc/. `make results` writes the results table above from the last `make check`, and `make crossings` runs the benches once at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on three cores, outside CI). `make squarer-tb` runs the squarer alone outside sign-off.
 
