@@ -18,28 +18,12 @@ xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 ipb pb 0 10n
 xpb pb pb VDD VDD sky130_fd_pr__pfet_01v8 l=8 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* TRIM at the nominal code 155 (1001 1011) from hd inverters
-.param trim=155
-.func trim_bit(k) {floor(trim/2**k) - 2*floor(trim/2**(k+1))}
-vtrim_in7 trim_in7 0 {vdd*(1 - trim_bit(7))}
-xtrim7 trim_in7 0 0 VDD VDD trim7 sky130_fd_sc_hd__inv_1
-vtrim_in6 trim_in6 0 {vdd*(1 - trim_bit(6))}
-xtrim6 trim_in6 0 0 VDD VDD trim6 sky130_fd_sc_hd__inv_1
-vtrim_in5 trim_in5 0 {vdd*(1 - trim_bit(5))}
-xtrim5 trim_in5 0 0 VDD VDD trim5 sky130_fd_sc_hd__inv_1
-vtrim_in4 trim_in4 0 {vdd*(1 - trim_bit(4))}
-xtrim4 trim_in4 0 0 VDD VDD trim4 sky130_fd_sc_hd__inv_1
-vtrim_in3 trim_in3 0 {vdd*(1 - trim_bit(3))}
-xtrim3 trim_in3 0 0 VDD VDD trim3 sky130_fd_sc_hd__inv_1
-vtrim_in2 trim_in2 0 {vdd*(1 - trim_bit(2))}
-xtrim2 trim_in2 0 0 VDD VDD trim2 sky130_fd_sc_hd__inv_1
-vtrim_in1 trim_in1 0 {vdd*(1 - trim_bit(1))}
-xtrim1 trim_in1 0 0 VDD VDD trim1 sky130_fd_sc_hd__inv_1
-vtrim_in0 trim_in0 0 {vdd*(1 - trim_bit(0))}
-xtrim0 trim_in0 0 0 VDD VDD trim0 sky130_fd_sc_hd__inv_1
+* TRIM at the nominal code from the macro benches' register, on a bench supply
+vbench VDD_BENCH 0 {vdd}
+.include ../register.sp
 
 xdut VDD 0 XIN XOUT tail_ref nb cm xo_core
-xload XIN XOUT VDD 0 nb pb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 xo_load
+xload XIN XOUT VDD 0 nb pb TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo_load
 iac XOUT XIN dc 0 ac 1
 
 .control

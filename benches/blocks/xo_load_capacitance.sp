@@ -11,27 +11,13 @@ xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 ipb pb 0 10n
 xpb pb pb VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* code 155 (1001 1011) from hd inverters, each input the complement of its bit
-vset7 set7 0 0
-vset6 set6 0 {vdd}
-vset5 set5 0 {vdd}
-vset4 set4 0 0
-vset3 set3 0 0
-vset2 set2 0 {vdd}
-vset1 set1 0 0
-vset0 set0 0 0
-xinv7 set7 0 0 VDD VDD trim7 sky130_fd_sc_hd__inv_1
-xinv6 set6 0 0 VDD VDD trim6 sky130_fd_sc_hd__inv_1
-xinv5 set5 0 0 VDD VDD trim5 sky130_fd_sc_hd__inv_1
-xinv4 set4 0 0 VDD VDD trim4 sky130_fd_sc_hd__inv_1
-xinv3 set3 0 0 VDD VDD trim3 sky130_fd_sc_hd__inv_1
-xinv2 set2 0 0 VDD VDD trim2 sky130_fd_sc_hd__inv_1
-xinv1 set1 0 0 VDD VDD trim1 sky130_fd_sc_hd__inv_1
-xinv0 set0 0 0 VDD VDD trim0 sky130_fd_sc_hd__inv_1
+* code 155 from the macro benches' register, on a bench supply
+vbench VDD_BENCH 0 {vdd}
+.include ../register.sp
 
 * one copy driven on XIN, one on XOUT, the other pin left open
-xload_in xin_1 xout_1 VDD 0 nb pb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 xo_load
-xload_out xin_2 xout_2 VDD 0 nb pb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 xo_load
+xload_in xin_1 xout_1 VDD 0 nb pb TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo_load
+xload_out xin_2 xout_2 VDD 0 nb pb TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] xo_load
 iin 0 xin_1 dc 0 ac 1
 iout 0 xout_2 dc 0 ac 1
 

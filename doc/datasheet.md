@@ -368,13 +368,13 @@ Source: `make trim-record` at commit 557077f, which runs `signoff sim signoff/xo
 
 **Codes 0 to 63 must not be used.** With the pins that light, the core relaxes at about 11 kHz without the crystal at tt and ss_0C (core_stability_lowest, 640% at tt and 906% at ss_0C, pending, design review F20). At code 64 the stability bench decays at every corner with the reference at 16, 20 and 24 nA (`signoff sim signoff/xo32k.toml stability --at trim=64`, every leaf extracted), as it does at the nominal code, and heavier codes stand further from the relaxation. That leaves 52.3, 49.1 and 55.9 ppm of range at tt, ss_0C and ff_70C.
 
-For a crystal cut for 6 pF on the bench's 1 pF of pad a pin, the frequency error is zero near code 102 at tt, 49 at ss_0C and 175 at ff_70C. Board capacitance lowers the frequency by about 13 ppm for each pF on both pins, which takes about 30 codes off near code 100. With codes below 64 excluded, such a crystal can be brought to zero at tt on up to about 2 pF a pin of pad and board, and not at ss_0C. A crystal cut for a higher load runs lower and needs a higher code.
+For a crystal cut for 6 pF on the bench's 1 pF of pad a pin, the model puts the frequency error at zero near code 102 at tt, 49 at ss_0C and 175 at ff_70C (`make trim-record`, as above). Board capacitance lowers the frequency by about 13 ppm for each pF on both pins, which takes about 30 codes off near code 100. With codes below 64 excluded, such a crystal can be brought to zero at tt on up to about 2 pF a pin of pad and board, and not at ss_0C. A crystal cut for a higher load runs lower and needs a higher code.
 
 ### Trimming in production
 
 1. Power the board with the crystal fitted, write code 155 with DRIVE low, raise EN and wait for READY.
 2. Measure CLK against a reference and compute its error in ppm.
-3. Divide the error by the local slope to get the change of code: about 0.23 ppm a code above code 155 and 0.45 ppm a code below it at tt (the table above gives the curve). A frequency that is high needs a higher code.
+3. Divide the error by the local slope to get the change of code: about 0.23 ppm a code above code 155 and 0.45 ppm a code below it at tt on the model (the table above gives the curve). A frequency that is high needs a higher code.
 4. Write the new code, wait at least 0.1 s for the bank and the amplitude to settle, and measure again. One more step of a few codes is usually enough, because the steps are 0.05 to 0.92 ppm.
 5. Store the code in the always-on domain's non-volatile copy, so that it is written before EN rises at every power-up.
 
@@ -382,7 +382,7 @@ The code can be written while the macro runs. The retrim bench at ss_0C steps th
 
 ### Drive mode
 
-DRIVE high switches in a second comparator tail and a second boost mirror in xo_reg, which doubles the regulator's boost (10.24 to 20.33 nA at zero amplitude at tt) and nothing else. The start-up tail rises by about half, and because the source coupling saturates much of the extra current turns into negative capacitance rather than negative resistance. At the nominal code the negative resistance with the crystal rises from 568 to 845 kohm at ss_0C, the weakest corner, and at the top code from 366 to 488 kohm. The regulator still sets the amplitude, so the steady figures hold, and the supply rises by about 0.15 uA (0.60 uA at ss_0C and ff_70C). Use DRIVE for crystals of high ESR or high C0 at codes near the nominal. At the nominal code with DRIVE high:
+DRIVE high switches in a second comparator tail and a second boost mirror in xo_reg, which doubles the regulator's boost (10.24 to 20.33 nA at zero amplitude at tt) and nothing else. The start-up tail rises by about half, and because the source coupling saturates much of the extra current turns into negative capacitance rather than negative resistance. At the nominal code the negative resistance with the crystal rises from 568 to 845 kohm at ss_0C, the weakest corner, and at the top code from 366 to 488 kohm (row negative_resistance_with_crystal_top in the results tables). The regulator still sets the amplitude, so the steady figures hold, and the supply rises by about 0.15 uA (0.60 uA at ss_0C and ff_70C). Use DRIVE for crystals of high ESR or high C0 at codes near the nominal. The boost figures are from `signoff run signoff/xo_reg.toml` (extracted xo_reg), the negative resistances at the nominal code from the crystal table's run below, and the supply from `make check` at commit 9bac6c2 (0.60 uA at tt, row supply_current_drive) and from `signoff sim signoff/xo32k.toml steady` at ss_0C and ff_70C on the sources of commit 557077f, every leaf extracted. At the nominal code with DRIVE high:
 
 | C0 (pF) | ESR max at tt (kohm) | ESR max at ss_0C (kohm) | ESR max at ff_70C (kohm) | ESR max at every corner (kohm) |
 |---|---|---|---|---|

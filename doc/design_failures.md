@@ -149,3 +149,16 @@ The first CI run of the trim bank read 13.97 nA in the off bench at ff_70C, over
 ## Fault patch that shorted the pins
 
 The load_doubled fault was redrawn for the new xo_load by stacking a second pair of rows of fixed plates above the first. Its first version ran the metal4 ties of the top plates (VSS) through the metal4 strip on the pin at the top of the first pair, which shorted XIN and XOUT to VSS, so the patched xo_load could not be extracted and the fault was voided. The second pair now has ties of its own, joined to VSS down the outer edge.
+
+## The bank's span short at ss_0C
+
+On the model with the extracted bank, the span from code 0 to code 255 is 76.2 ppm at ss_0C against 80 ppm (81.0 at tt and 86.5 at ff_70C). The settled amplitude falls from 0.55 V at code 0 to 0.39 V at code 255, and the frequency falls with amplitude, which takes about 8 ppm off the span. Neither end of the bank can move, so it is not fixed. trim_range stands in signoff/pending, and the design review (F21) gives the figures.
+
+## Records that named the wrong netlists
+
+Once every leaf was simulated extracted, the scripts that write the datasheet's records still read the drawn blocks from [[cell]] entries, which xo32k.toml no longer has. The crystal table would have said that every block was on its schematic. scripts/runs.py now takes every listed cell as drawn when the library has a layout, and the record names every leaf extracted.
+
+## CI over its time
+
+The first clean-clone CI run with the bank took 1680 s against 25 minutes. The load_doubled fault alone took 571 s, because the model's start-up at 23 pF a pin runs 264 to 408 s a corner on two cores. The fault is now judged on the transistor row negative_resistance_with_crystal, the longest benches start first, and make check runs the configurations side by side. CI took 1093 s at commit b00fbe1. The model's start-up still sees the fault in a run outside CI (design review F22).
+
